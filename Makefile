@@ -1,0 +1,39 @@
+# Build rules of alnus-sar
+
+NGSPICE ?= ngspice
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+.PHONY: all convert test
+
+# Converter at one corner
+all: convert
+
+convert: cosim
+	$(SIGNOFF) sim signoff/adc.toml convert --corner $(CORNER)
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+COSIM_DIR := build/cosim
+COSIM_LIBRARY := $(COSIM_DIR)/sar_ctrl_cosim.so
+COSIM_SOURCES := rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
+COSIM_WORK := $(COSIM_DIR)/vlnggen
+COSIM_VERILATOR_FLAGS := --top-module sar_ctrl_cosim
+
+.PHONY: cosim clean-cosim
+
+cosim: $(COSIM_LIBRARY)
+
+# vlnggen names its output after a source ending in .v, so from .sv sources it writes ".so".
+# It also quits with status 0 when Verilator fails, hence the test for the library.
+$(COSIM_LIBRARY): $(COSIM_SOURCES)
+	rm -rf $(COSIM_WORK) $@
+	mkdir -p $(COSIM_WORK)
+	cd $(COSIM_WORK) && $(NGSPICE) vlnggen -- $(COSIM_VERILATOR_FLAGS) $(abspath $(COSIM_SOURCES)) </dev/null
+	test -f $(COSIM_WORK)/.so
+	mv $(COSIM_WORK)/.so $@
+
+clean-cosim:
+	rm -rf $(COSIM_DIR)

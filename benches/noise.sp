@@ -1,0 +1,45 @@
+comparator input-referred noise
+.include $ROOT/spice/comparator.spice
+
+* Supply and strobe
+* strobe low: the latch is in reset and loads the preamplifier with its input pair
+vdd vdd 0 {vdd}
+vclk clock_source 0 pulse(0 {vdd} 71.45n 1n 1n 70.45n 142.9n)
+rclk clock_source clock 50
+xstrobe clock 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_4
+
+* Top plates
+vp plate_p 0 dc {vcm} ac 1
+vn plate_n 0 dc {vcm}
+rp plate_p inp 200
+rn plate_n inn 200
+cp inp 0 36p
+cn inn 0 36p
+
+xcomp inp inn strobe comp vdd 0 comparator
+
+* Next stage
+cwcomp comp 0 5f
+xload comp 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
+
+* Devices are silent in transient, so this is an estimate from .noise: the
+* preamplifier's differential output noise from 1 kHz to well past its pole,
+* referred to the input by its low-frequency gain. The latch's own noise, divided
+* by that gain, is left out. KLU breaks .noise, hence the sparse solver.
+.control
+option sparse
+noise v(xcomp.outp, xcomp.outn) vp dec 20 1k 10G 1
+setplot noise1
+let gain = onoise_spectrum[0] / inoise_spectrum[0]
+setplot noise2
+let noise_mv = onoise_total / noise1.gain * 1000
+echo "noise_mv = $&noise_mv"
+
+* Load share
+* shows that the poly resistors make noise in the model
+let load_p = "onoise_total_r.xcomp.xpre.xrp.rbody"
+let load_n = "onoise_total_r.xcomp.xpre.xrn.rbody"
+let load_noise_mv = sqrt(load_p^2 + load_n^2) / noise1.gain * 1000
+echo "load_noise_mv = $&load_noise_mv"
+.endc
+.end

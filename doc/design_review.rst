@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case worked through the plan. The table keeps the case, its severity, the fix and the bench that now covers it. Bench names are those of ``signoff/adc.toml``; figures come from the schematic runs listed in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 1.0 x 1.0 um MIM unit has a mismatch sigma of 2.87 % in the kit's model, which puts the MSB's error sigma at 0.46 LSB, so most samples of the ``weights`` row miss 0.35 LSB.
+     - Row fails
+     - Unit of 4.0 x 4.0 um (35 fF, 0.70 %). The array grows to 36 pF a side, and the MSB driver, reference power, leakage limit and area follow.
+     - ``weights``, 20 samples at three corners
+   * - 2
+     - The offset budget used the NMOS matching coefficient for a PMOS pair, and a standard pfet_01v8 pair needs about 1.26 V of source-gate voltage when slow and cold, which leaves no room for a tail at 1.71 V with a 0.6 V input.
+     - Row fails
+     - Preamplifier and latch input pairs of pfet_01v8_lvt with the pair's n-well on its common source, about 270 um2 a device.
+     - ``offset``, 30 samples at three corners; ``preamp_bias`` prints ``tail_headroom_v``
+   * - 3
+     - A standard-VT sampling gate peaks at 54 kohm near 0.95 V when slow and cold, so bottom plates between 0.8 and 1.1 V don't track in 500 ns.
+     - Codes fail
+     - lvt transmission gates, each sized with its bit for the same time constant.
+     - ``gate_resistance`` prints ``max_kohm`` and ``max_tau_ns`` at every corner; ``convert`` at ss_cold
+   * - 4
+     - The preamplifier's output common mode moves from about 0.32 V slow and cold to 0.56 V fast and hot. An NMOS-input StrongARM needs at least 0.85 V there.
+     - Decision fails
+     - PMOS-input StrongARM with outputs that reset low, and a NOR set-reset latch.
+     - ``decide`` at every corner; ``preamp_bias`` prints ``out_cm_v``
+   * - 5
+     - ``strobe`` was never lowered after the last bit, so the latch entered the next MSB decision still holding bit 0.
+     - Wrong code
+     - ``strobe`` falls on clock 0's rising edge together with the capture of bit 0.
+     - ``tests/test_controller.py`` through d_cosim; ``convert``
+   * - 6
+     - A standard pfet_01v8 passing VREF has 1.2 V of gate drive, under the 1.26 V it needs when slow and cold, so the MSB plate would not settle.
+     - Settling fails
+     - The plate drivers' PMOS to VREF is pfet_01v8_lvt.
+     - ``settle`` at ss_cold, and the planted fault that puts a standard-VT device back
+   * - 7
+     - A full-scale tone passes code 1023, and a 1 LSB offset clips one peak, adding about 0.6 mV rms.
+     - Margin
+     - The SNDR budget carries the clipping term; the tone stays at full scale.
+     - ``sndr`` (not built yet, listed in ``signoff/pending``)
+   * - 8
+     - The mismatch rows, ``convert`` and two extractions come to about 150 CPU minutes, more than planned.
+     - Margin
+     - ``convert`` is the longest bench and starts first; ``.ci/run`` prints its own elapsed time.
+     - ``.ci/run``
+   * - 9
+     - A long-channel top switch has about 8 kohm when slow and cold. With 36 pF a side a full-scale differential step then leaves about 100 LSB after 500 ns of tracking.
+     - Codes fail
+     - Tracking budget of (1 kohm + R_sample + R_top) x 36 pF under 54 ns, so the top switch is under 0.45 kohm. The converter tracks during reset.
+     - ``convert``, one run from reset with every conversion after a full-scale step
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A host that switches its input multiplexer on ``valid`` sees it at clock 1 or, through a register, at clock 2. The next conversion then tracks for 357 or 214 ns instead of 500 ns, which leaves 1.4 or 19 LSB of a full-scale step in the first reading of each channel.
+     - Codes fail
+     - The controller has a ``sampled`` output that rises on clock 5's rising edge, once the input is held, and the host switches its multiplexer on that edge. ``convert`` steps its inputs one clock after ``sampled`` rises.
+     - ``convert`` (its script fails the run if an input moves while the converter tracks); ``tests/test_controller.py`` checks when ``sampled`` rises
