@@ -16,6 +16,10 @@ convert: cosim
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
+# Typed-out capacitor array
+spice/cdac.spice: scripts/gen_cdac.py
+	$(PYTHON) scripts/gen_cdac.py $@
+
 COSIM_DIR := build/cosim
 COSIM_LIBRARY := $(COSIM_DIR)/sar_ctrl_cosim.so
 COSIM_SOURCES := rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv

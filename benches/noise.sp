@@ -36,7 +36,8 @@ let noise_mv = onoise_total / noise1.gain * 1000
 echo "noise_mv = $&noise_mv"
 
 * Load share
-* shows that the poly resistors make noise in the model
+* shows that the poly resistors make noise in the model; the 1 that ends the
+* noise line keeps each device's total
 let load_p = "onoise_total_r.xcomp.xpre.xrp.rbody"
 let load_n = "onoise_total_r.xcomp.xpre.xrn.rbody"
 let load_noise_mv = sqrt(load_p^2 + load_n^2) / noise1.gain * 1000

@@ -27,7 +27,7 @@ xload comp 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
 .ic v(comp)=0
 .save v(comp) v(vdd)
 
-* One strobe a trial, read 30 ns after it rises. The bracket's two ends are
+* One strobe a trial, comp read 34 ns after it rises. The bracket's two ends are
 * checked first, so a trip point outside it prints no figure. The latch decides
 * within 0.3 ns of the strobe edge: steps over 0.02 ns move the trip point by up
 * to 0.5 mV. A step that divides the edge times stops the run with a timestep too

@@ -1,5 +1,4 @@
 preamplifier operating point and gain
-.include $ROOT/spice/comparator.spice
 
 * Supplies
 * the preamplifier has its own source, so its current is read alone

@@ -11,13 +11,16 @@ lref vref_wire vref 1n
 vcm vcm_source 0 {vcm}
 rcm vcm_source vcm 1k
 
-* inputs at the ends of the range, so that each MSB plate swings the full 1.2 V
-vinp inp_source 0 0
+* input half an LSB above the code-256 threshold
+* The MSB trial overloads the preamplifier, and the second trial swings each MSB plate the full
+* 1.2 V back to within half an LSB of the threshold, where settling decides the bit.
+.param residue={vref/1024}
+vinp inp_source 0 {vcm-vref/4+residue/2}
 rinp inp_source inp 1k
-vinn inn_source 0 {vref}
+vinn inn_source 0 {vcm+vref/4-residue/2}
 rinn inn_source inn 1k
 
-* track_top falls at 100 ns, track half a clock later: the MSB step
+* track_top falls at 100 ns, track half a clock later with the MSB trial
 vtrack_top track_top_source 0 pulse({vdd} 0 100n 1n 1n 2u 4u)
 rtrack_top track_top_source track_top_in 50
 vtrack track_source 0 pulse({vdd} 0 171.43n 1n 1n 2u 4u)
@@ -26,15 +29,19 @@ xbuf_track_top track_top_in vss vss vdd vdd track_top sky130_fd_sc_hd__buf_4
 xbuf_track track_in vss vss vdd vdd track sky130_fd_sc_hd__buf_16
 xinv_track track_in vss vss vdd vdd track_b sky130_fd_sc_hd__inv_16
 
-* bits: MSB trial, P true and N complement
+* bits: MSB kept for one clock, then cleared with bit 8 set, P true and N complement
+vmsb msb_source 0 pwl(0 {vdd} 314.29n {vdd} 315.29n 0)
+rmsb msb_source msb_in 50
 vhigh high 0 {vdd}
-xbuf_p_high high vss vss vdd vdd p_high sky130_fd_sc_hd__buf_2
+xbuf_p9 msb_in vss vss vdd vdd p9 sky130_fd_sc_hd__buf_2
+xinv_p8 msb_in vss vss vdd vdd p8 sky130_fd_sc_hd__inv_2
 xbuf_p_low vss vss vss vdd vdd p_low sky130_fd_sc_hd__buf_2
+xinv_n9 msb_in vss vss vdd vdd n9 sky130_fd_sc_hd__inv_2
+xbuf_n8 msb_in vss vss vdd vdd n8 sky130_fd_sc_hd__buf_2
 xbuf_n_high high vss vss vdd vdd n_high sky130_fd_sc_hd__buf_2
-xbuf_n_low vss vss vss vdd vdd n_low sky130_fd_sc_hd__buf_2
 
-xside_p top_p inp p_high p_low p_low p_low p_low p_low p_low p_low p_low p_low vss track track_b vref vdd vss dac_side
-xside_n top_n inn n_low n_high n_high n_high n_high n_high n_high n_high n_high n_high vdd track track_b vref vdd vss dac_side
+xside_p top_p inp p9 p8 p_low p_low p_low p_low p_low p_low p_low p_low vss track track_b vref vdd vss dac_side
+xside_n top_n inn n9 n8 n_high n_high n_high n_high n_high n_high n_high n_high vdd track track_b vref vdd vss dac_side
 xtop_p top_p vcm track_top vss top_switch
 xtop_n top_n vcm track_top vss top_switch
 xpreamp top_p top_n out_p out_n vdd vss preamp
@@ -43,9 +50,9 @@ xpreamp top_p top_n out_p out_n vdd vss preamp
 .control
 tran 1n 900n
 
-* the step starts at the 50 % point of the track source's falling edge
+* half a clock after the 50 % point of the second trial's edge
 let difference = v(top_p) - v(top_n)
-meas tran half find difference at=243.33n
+meas tran half find difference at=386.22n
 meas tran final find difference at=900n
 let lsb = 2 * v(vref_source)[0] / 1024
 let error_lsb = abs(half - final) / lsb

@@ -8,7 +8,7 @@ xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1.41 l=100
 xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1.41 l=100
 xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=1.41 l=100
 xrb5 rb4 vss vss sky130_fd_pr__res_high_po w=1.41 l=100
-* lvt and W/L 4 for a small vsg, which the output common mode is a fraction of
+* lvt and W/L 4 keep vsg small, and the output common mode is half of vdd - vsg
 xmb bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * Tail
@@ -21,7 +21,7 @@ xmp outn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=270 l=1.5 as=78.3 ad=78.3 p
 xmn outp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=270 l=1.5 as=78.3 ad=78.3 ps=540.58 pd=540.58
 
 * Loads
-* 23 kohm for a gain near 7.5; 141 um2 a resistor keeps their mismatch near 0.1 mV at the input
+* 23 kohm for a gain near 7.5; 141 um2 a resistor keeps their mismatch near 0.2 mV at the input
 xrp outp vss vss sky130_fd_pr__res_high_po w=1.41 l=100
 xrn outn vss vss sky130_fd_pr__res_high_po w=1.41 l=100
 .ends
