@@ -77,4 +77,4 @@ Second review
      - A host that switches its input multiplexer on ``valid`` sees it at clock 1 or, through a register, at clock 2. The next conversion then tracks for 357 or 214 ns instead of 500 ns, which leaves 1.4 or 19 LSB of a full-scale step in the first reading of each channel.
      - Codes fail
      - The controller has a ``sampled`` output that rises on clock 5's rising edge, once the input is held, and the host switches its multiplexer on that edge. ``convert`` steps its inputs one clock after ``sampled`` rises.
-     - ``convert`` (its script fails the run if an input moves while the converter tracks); ``tests/test_controller.py`` checks when ``sampled`` rises
+     - Row ``input_still`` (at least 500 ns) from ``convert`` at every corner; ``tests/test_controller.py`` checks when ``sampled`` rises and falls

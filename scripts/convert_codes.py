@@ -7,6 +7,8 @@ import sys
 import numpy as np
 
 BITS = 10
+# input counts as moved beyond this
+STILL_V = 1e-6
 
 
 class RunError(Exception):
@@ -44,19 +46,17 @@ def crossings(time, signal, level, rising):
 
 
 def conversions(table):
-    """One record per valid pulse: sampling instant, held input, and the code."""
+    """One record per valid pulse: sampling instant, held input, time it was still, code."""
     time = column(table, "time")
     vdd = float(np.median(column(table, "v(vdd)")))
     level = vdd / 2
     valid = column(table, "v(valid)")
     track_top = column(table, "v(track_top)")
-    track = column(table, "v(track)")
     differential = column(table, "v(inp_source)") - column(table, "v(inn_source)")
 
     valid_rises = crossings(time, valid, level, True)
     valid_falls = crossings(time, valid, level, False)
     samples = crossings(time, track_top, level, False)
-    track_rises = crossings(time, track, level, True)
 
     records = []
     previous = -np.inf
@@ -69,19 +69,17 @@ def conversions(table):
             raise RunError(f"{instants.size} sampling instants before the valid pulse at {rise * 1e6:.3f} us")
         sample = instants[0]
 
-        starts = track_rises[track_rises < sample]
-        start = starts[-1] if starts.size else time[0]
-        window = (time >= start) & (time <= sample)
         held = np.interp(sample, time, differential)
-        if window.any() and np.ptp(differential[window]) > 1e-6:
-            raise RunError(f"input moved while tracking before {sample * 1e6:.3f} us")
+        before = time < sample
+        moved = np.nonzero(before & (np.abs(differential - held) > STILL_V))[0]
+        still = sample - (time[moved[-1]] if moved.size else time[0])
 
         middle = (rise + falls[0]) / 2
         code = 0
         for bit in range(BITS - 1, -1, -1):
             high = np.interp(middle, time, column(table, f"v(data{bit})")) > level
             code |= int(high) << bit
-        records.append((sample, held, code))
+        records.append((sample, held, still, code))
         previous = rise
     return records
 
@@ -111,11 +109,17 @@ def main(argv=None):
         return 1
 
     worst = 0.0
-    for number, (sample, held, code) in enumerate(records[: args.conversions], 1):
+    shortest = np.inf
+    for number, (sample, held, still, code) in enumerate(records[: args.conversions], 1):
         error = code_error(code, held, vref)
         worst = max(worst, abs(error))
-        print(f"conversion {number}: sampled at {sample * 1e6:.3f} us, input {held:+.5f} V, code {code}, error {error:+.2f} LSB")
+        shortest = min(shortest, still)
+        print(
+            f"conversion {number}: sampled at {sample * 1e6:.3f} us, input {held:+.5f} V, "
+            f"still for {still * 1e9:.1f} ns, code {code}, error {error:+.2f} LSB"
+        )
     print(f"max_error_lsb = {worst:.3f}")
+    print(f"input_still_ns = {shortest * 1e9:.1f}")
     return 0
 
 

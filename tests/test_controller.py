@@ -74,6 +74,13 @@ def clock_index(edges, time):
     return sum(1 for edge in edges if edge <= time) - 1
 
 
+def edge_clocks(waves, name, rising):
+    """Clock numbers of a signal's edges in one direction."""
+    half = max(v for _, v in waves["clk"]) / 2
+    clock = crossings(waves["clk"], half, True)
+    return [clock_index(clock, t) for t in crossings(waves[name], half, rising)]
+
+
 @pytest.fixture(scope="module")
 def smoke(tmp_path_factory):
     return run_smoke(tmp_path_factory.mktemp("controller_smoke"), LIBRARY)
@@ -89,8 +96,8 @@ def test_valid_once_per_conversion(smoke):
     _, waves = smoke
     half = max(v for _, v in waves["clk"]) / 2
     rising = crossings(waves["clk"], half, True)
-    valid_up = [clock_index(rising, t) for t in crossings(waves["valid"], half, True)]
-    valid_down = [clock_index(rising, t) for t in crossings(waves["valid"], half, False)]
+    valid_up = edge_clocks(waves, "valid", True)
+    valid_down = edge_clocks(waves, "valid", False)
 
     assert len(valid_up) == len(EXPECTED_CODES)
     assert all(b - a == CLOCKS_PER_CONVERSION for a, b in zip(valid_up, valid_up[1:]))
@@ -103,14 +110,13 @@ def test_valid_once_per_conversion(smoke):
 
 def test_sampled_five_clocks_after_valid(smoke):
     _, waves = smoke
-    half = max(v for _, v in waves["clk"]) / 2
-    rising = crossings(waves["clk"], half, True)
-    valid_up = [clock_index(rising, t) for t in crossings(waves["valid"], half, True)]
-    sampled_up = [clock_index(rising, t) for t in crossings(waves["sampled"], half, True)]
-    sampled_down = [clock_index(rising, t) for t in crossings(waves["sampled"], half, False)]
+    clocks = len(crossings(waves["clk"], max(v for _, v in waves["clk"]) / 2, True))
+    valid_up = edge_clocks(waves, "valid", True)
+    sampled_up = edge_clocks(waves, "sampled", True)
+    sampled_down = edge_clocks(waves, "sampled", False)
 
     first = valid_up[0] - CLOCKS_PER_CONVERSION + SAMPLED_CLOCK
-    expected = [first] + [edge + SAMPLED_CLOCK for edge in valid_up if edge + SAMPLED_CLOCK < len(rising)]
+    expected = [first] + [edge + SAMPLED_CLOCK for edge in valid_up if edge + SAMPLED_CLOCK < clocks]
     assert sampled_up == expected
     assert sampled_down == valid_up
 

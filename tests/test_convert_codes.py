@@ -17,7 +17,11 @@ NAMES = ["time", "v(vdd)", "v(vref_source)", "v(valid)", "v(track_top)", "v(trac
 
 
 def write_run(path, inputs, codes, step_clock=6):
-    """A convert table: one conversion of 14 clocks per input, with its code on valid."""
+    """A convert table: one conversion of 14 clocks per input, with its code on valid.
+
+    Input n appears at clock step_clock of conversion n - 1 (one value, or one per input;
+    15 is clock 1 of conversion n itself).
+    """
     time = np.arange(0, (len(inputs) * 14 + 2) * PERIOD, 1e-9)
     clock = np.floor(time / PERIOD).astype(int)
     phase = clock % 14
@@ -30,9 +34,9 @@ def write_run(path, inputs, codes, step_clock=6):
     index = np.clip(number - 1, 0, len(codes) - 1)
     code_now = np.asarray(codes)[index]
 
-    held = np.asarray(inputs)
-    stepped = np.where((phase >= step_clock) & (number + 1 < len(inputs)), number + 1, number)
-    differential = held[np.clip(stepped, 0, len(inputs) - 1)]
+    steps = np.broadcast_to(np.asarray(step_clock), (len(inputs),))
+    appear = [((n - 1) * 14 + steps[n]) * PERIOD for n in range(1, len(inputs))]
+    differential = np.asarray(inputs)[np.searchsorted(appear, time, side="right")]
 
     columns = [time, np.full_like(time, VDD), np.full_like(time, VREF), valid, track_top, track, 0.6 + differential / 2, 0.6 - differential / 2]
     columns += [high((code_now >> bit) & 1) for bit in range(10)]
@@ -50,8 +54,8 @@ def run(tmp_path, inputs, codes, capsys, **kwargs):
     return status, capsys.readouterr()
 
 
-def figure(output):
-    line = [text for text in output.out.splitlines() if text.startswith("max_error_lsb")][0]
+def figure(output, name="max_error_lsb"):
+    line = [text for text in output.out.splitlines() if text.startswith(name + " =")][0]
     return float(line.split("=")[1])
 
 
@@ -85,11 +89,22 @@ def test_swapped_inputs_are_far_off(tmp_path, capsys):
     assert figure(output) > 500
 
 
-def test_input_step_while_tracking_fails(tmp_path, capsys):
-    codes = [100, 900]
-    status, output = run(tmp_path, [centre(100), centre(900)], codes, capsys, step_clock=2)
-    assert status == 1
-    assert "while tracking" in output.err
+def test_input_still_from_step_to_sample(tmp_path, capsys):
+    # first sample 3.5 clocks after the start; the second 11.5 clocks after its step at clock 6
+    codes = [100, 900, 300]
+    status, output = run(tmp_path, [centre(code) for code in codes], codes, capsys)
+    assert status == 0
+    assert figure(output, "input_still_ns") == pytest.approx(3.5 * PERIOD * 1e9, abs=1.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shortest_still_time_in_either_order(tmp_path, capsys, order):
+    # a step at clock 2 of its own conversion leaves 1.5 clocks; one at clock 9 before, 8.5
+    codes = [100, 900, 300, 700]
+    steps = [0, 16, 6, 9] if order == 1 else [0, 9, 6, 16]
+    status, output = run(tmp_path, [centre(code) for code in codes], codes, capsys, step_clock=steps)
+    assert status == 0
+    assert figure(output, "input_still_ns") == pytest.approx(1.5 * PERIOD * 1e9, abs=1.5)
 
 
 def test_too_few_conversions_fail(tmp_path, capsys):
