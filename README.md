@@ -30,12 +30,14 @@ Every figure below is from the schematic (transistor level, no extracted layout)
 | `codes_typical`, code error of eight conversions | 2 LSB | 0 LSB | | | met |
 | `codes`, the same run at every corner | 4 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | `power`, VDD, VREF and VCM over whole conversions | 500 uW | 139.3 uW | | | met |
-| `weights`, worst bit weight error, 20 samples | 0.35 LSB | | | 0.036 LSB (worst of all corners) | met |
+| `weights`, worst bit weight error, 20 samples | 0.35 LSB | 0.035 LSB | 0.034 LSB | 0.035 LSB | met |
 | `settling`, the bit-deciding step at half a clock | 0.25 LSB | 0.00051 LSB | 0.00015 LSB | 0.000011 LSB | met |
 | `offset`, comparator offset sigma, 30 samples | 2.5 mV | 1.07 mV | 1.12 mV | 1.20 mV | met |
 | `decision`, 1.2 mV after a full-scale opposite input | 30 ns | 0.70 ns | 0.93 ns | 0.56 ns | met |
-| `noise`, comparator input-referred (stretch) | 0.4 mV | 0.070 to 0.097 mV over the corners | | | met |
+| `noise`, comparator input-referred (stretch) | 0.4 mV | 0.082 mV | 0.070 mV | 0.097 mV | met |
 | `sndr`, `model_agreement` | | not built | | | pending |
+
+The same run applies the planted fault in `tests/faults/` (a standard-VT PMOS to VREF in the plate driver) to a copy, and `settling` fails on it.
 
 The controller's own power (100 uW in the plan's budget, from the flow's power report) is not in `power`, because d_cosim draws no current.
 
@@ -43,11 +45,11 @@ Three rows of the project's own configuration keep design-review cases in the ru
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `sample_gate_tau`, largest sample-gate time constant over 0 to 1.2 V | 1 ns | | 0.815 ns (worst) | |
+| `sample_gate_tau`, largest sample-gate time constant over 0 to 1.2 V | 1 ns | 0.253 ns | 0.815 ns | 0.154 ns |
 | `preamp_tail_headroom`, voltage across the tail at a 0.6 V input | 0.28 V | 0.71 V | 0.43 V | 1.00 V |
-| `input_still`, host input still before each sampling instant | 500 ns | | | |
+| `input_still`, host input still before each sampling instant | 500 ns | 1082.5 ns | 1082.5 ns | 1082.5 ns |
 
-The `preamp_bias` bench also prints the preamplifier's output common mode (0.52, 0.40 and 0.63 V at tt, ss_cold and ff_hot), its gain (7.5, 7.1 and 6.8 against the plan's 8) and its current (54, 38 and 72 uA).
+The shortest still time is the first conversion after reset. Every later one has 11.5 clocks (1643 ns), because the bench steps its inputs one clock after `sampled` rises. The `gate_resistance` bench also prints the largest sample-gate on-resistance over 0 to 1.2 V (2.25, 6.26 and 1.60 kohm for the smallest gate at tt, ss_cold and ff_hot). The `preamp_bias` bench prints the preamplifier's output common mode (0.52, 0.40 and 0.63 V at tt, ss_cold and ff_hot), its gain (7.5, 7.1 and 6.8 against the plan's 8) and its current (54, 38 and 72 uA).
 
 Not run yet: no layout is drawn, so nothing is extracted and the array is the schematic's. The real-number model, its SNDR bench, the controller's self-checking bench, its reset test and its OpenROAD flow are not built. The crossings of the specification's ranges have not been run. `signoff/pending` lists each of these with its reason, so the run ends SIGNOFF OPEN.
 
