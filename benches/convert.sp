@@ -51,7 +51,7 @@ xadc vdd vss vref vcm inp inn track_top track dac9 dac8 dac7 dac6 dac5 dac4 dac3
 
 .csparam tstop={tstop}
 .control
-save v(vdd) v(vref_source) v(vcm_source) i(vdd) i(vref) i(vcm) v(valid) v(track_top) v(track) v(sampled)
+save v(vdd) v(vref_source) v(vcm_source) i(vdd) i(vref) i(vcm) v(valid) v(track_top)
 + v(inp_source) v(inn_source) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 tran 1n $&tstop
 
@@ -68,11 +68,11 @@ let power_uw = (supply_avg + reference_avg + common_avg)*1e6
 echo "power_uw = $&power_uw"
 
 * codes for the post script
-linearize v(vdd) v(vref_source) v(valid) v(track_top) v(track) v(inp_source) v(inn_source) v(data9) v(data8) v(data7) v(data6)
+linearize v(vdd) v(vref_source) v(valid) v(track_top) v(inp_source) v(inn_source) v(data9) v(data8) v(data7) v(data6)
 + v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(vdd) v(vref_source) v(valid) v(track_top) v(track) v(inp_source) v(inn_source) v(data9) v(data8) v(data7)
+wrdata convert.txt v(vdd) v(vref_source) v(valid) v(track_top) v(inp_source) v(inn_source) v(data9) v(data8) v(data7)
 + v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 .endc
 .end

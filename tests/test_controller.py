@@ -74,11 +74,18 @@ def clock_index(edges, time):
     return sum(1 for edge in edges if edge <= time) - 1
 
 
+def threshold(waves):
+    return max(v for _, v in waves["clk"]) / 2
+
+
+def clock_edges(waves, rising=True):
+    return crossings(waves["clk"], threshold(waves), rising)
+
+
 def edge_clocks(waves, name, rising):
     """Clock numbers of a signal's edges in one direction."""
-    half = max(v for _, v in waves["clk"]) / 2
-    clock = crossings(waves["clk"], half, True)
-    return [clock_index(clock, t) for t in crossings(waves[name], half, rising)]
+    clock = clock_edges(waves)
+    return [clock_index(clock, t) for t in crossings(waves[name], threshold(waves), rising)]
 
 
 @pytest.fixture(scope="module")
@@ -94,8 +101,7 @@ def test_codes(smoke):
 
 def test_valid_once_per_conversion(smoke):
     _, waves = smoke
-    half = max(v for _, v in waves["clk"]) / 2
-    rising = crossings(waves["clk"], half, True)
+    rising = clock_edges(waves)
     valid_up = edge_clocks(waves, "valid", True)
     valid_down = edge_clocks(waves, "valid", False)
 
@@ -110,7 +116,7 @@ def test_valid_once_per_conversion(smoke):
 
 def test_sampled_five_clocks_after_valid(smoke):
     _, waves = smoke
-    clocks = len(crossings(waves["clk"], max(v for _, v in waves["clk"]) / 2, True))
+    clocks = len(clock_edges(waves))
     valid_up = edge_clocks(waves, "valid", True)
     sampled_up = edge_clocks(waves, "sampled", True)
     sampled_down = edge_clocks(waves, "sampled", False)
@@ -123,29 +129,28 @@ def test_sampled_five_clocks_after_valid(smoke):
 
 def test_conversion_phases(smoke):
     _, waves = smoke
-    half = max(v for _, v in waves["clk"]) / 2
-    rising = crossings(waves["clk"], half, True)
-    falling = crossings(waves["clk"], half, False)
-    valid_up = [clock_index(rising, t) for t in crossings(waves["valid"], half, True)]
+    rising = clock_edges(waves)
+    falling = clock_edges(waves, rising=False)
+    valid_up = edge_clocks(waves, "valid", True)
     starts = [valid_up[0] - CLOCKS_PER_CONVERSION] + valid_up[:-1]
 
     # track_top falls on a falling edge, track on the next rising edge
-    top_down = crossings(waves["track_top"], half, False)
+    top_down = crossings(waves["track_top"], threshold(waves), False)
     assert [clock_index(rising, t) for t in top_down][: len(starts)] == [n + SAMPLE_CLOCK for n in starts]
     assert all(clock_index(falling, t) >= 0 and t - falling[clock_index(falling, t)] < 1e-9 for t in top_down)
-    track_down = [clock_index(rising, t) for t in crossings(waves["track"], half, False)]
+    track_down = edge_clocks(waves, "track", False)
     assert track_down[: len(starts)] == [n + FIRST_TRIAL_CLOCK for n in starts]
 
     # One strobe a bit
-    strobes = [clock_index(rising, t) for t in crossings(waves["strobe"], half, True)]
+    strobes = edge_clocks(waves, "strobe", True)
     for start, end in zip(starts, valid_up):
         assert len([n for n in strobes if start <= n < end]) == BITS
 
 
 def test_reset_and_output_timing(smoke):
     _, waves = smoke
-    half = max(v for _, v in waves["clk"]) / 2
-    rising = crossings(waves["clk"], half, True)
+    half = threshold(waves)
+    rising = clock_edges(waves)
 
     # Tracking with strobe low while reset holds
     held = [(t, i) for i, (t, _) in enumerate(waves["clk"]) if 1e-9 < t < RESET_RELEASE]

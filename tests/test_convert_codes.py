@@ -11,7 +11,7 @@ VDD = 1.8
 VREF = 1.2
 LSB = 2 * VREF / 1024
 PERIOD = 142.857e-9
-NAMES = ["time", "v(vdd)", "v(vref_source)", "v(valid)", "v(track_top)", "v(track)", "v(inp_source)", "v(inn_source)"] + [
+NAMES = ["time", "v(vdd)", "v(vref_source)", "v(valid)", "v(track_top)", "v(inp_source)", "v(inn_source)"] + [
     f"v(data{bit})" for bit in range(10)
 ]
 
@@ -28,7 +28,6 @@ def write_run(path, inputs, codes, step_clock=6):
     number = clock // 14
     high = lambda flag: np.where(flag, VDD, 0.0)
 
-    track = high(phase < 4)
     track_top = high((phase < 3) | ((phase == 3) & (time - clock * PERIOD < PERIOD / 2)))
     valid = high((phase == 0) & (number >= 1))
     index = np.clip(number - 1, 0, len(codes) - 1)
@@ -38,7 +37,7 @@ def write_run(path, inputs, codes, step_clock=6):
     appear = [((n - 1) * 14 + steps[n]) * PERIOD for n in range(1, len(inputs))]
     differential = np.asarray(inputs)[np.searchsorted(appear, time, side="right")]
 
-    columns = [time, np.full_like(time, VDD), np.full_like(time, VREF), valid, track_top, track, 0.6 + differential / 2, 0.6 - differential / 2]
+    columns = [time, np.full_like(time, VDD), np.full_like(time, VREF), valid, track_top, 0.6 + differential / 2, 0.6 - differential / 2]
     columns += [high((code_now >> bit) & 1) for bit in range(10)]
     np.savetxt(path, np.column_stack(columns), header=" ".join(NAMES), comments="")
     return path
