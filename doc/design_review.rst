@@ -16,10 +16,10 @@ First review
      - Fix
      - Covered by
    * - 1
-     - A 1.0 x 1.0 um MIM unit has a mismatch sigma of 2.87 % in the kit's model, which puts the MSB's error sigma at 0.46 LSB, so most samples of the ``weights`` row miss 0.35 LSB.
+     - With a mismatch sigma of 2.87 % for a 1.0 x 1.0 um MIM unit, the MSB's error sigma is 0.46 LSB, so most samples of the ``weights`` row miss 0.35 LSB.
      - Row fails
      - Unit of 4.0 x 4.0 um (35 fF, 0.70 %). The array grows to 36 pF a side, and the MSB driver, reference power, leakage limit and area follow.
-     - ``weights``, 20 samples at three corners
+     - ``weights``, 20 samples at three corners (0.035 LSB at worst). The kit's model draws less than the case assumed, 0.12 % for the 4.0 x 4.0 um unit.
    * - 2
      - The offset budget used the NMOS matching coefficient for a PMOS pair, and a standard pfet_01v8 pair needs about 1.26 V of source-gate voltage when slow and cold, which leaves no room for a tail at 1.71 V with a 0.6 V input.
      - Row fails

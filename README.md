@@ -3,7 +3,7 @@
 alnus-sar is the housekeeping ADC of a power-management chip on SKY130: a 10-bit, 500 kS/s, fully differential charge-redistribution SAR that digitises divided rails, load currents and die temperature for the chip's telemetry and fault loops. Its main figures are untrimmed offset and linearity. It carries the 8-bit asynchronous SAR for low-energy radios by Harpe et al. ("A 12fJ/Conversion-Step 8bit 10MS/s Asynchronous SAR ADC for Low Energy Radios") to this kit, with four changes:
 
 - 10 bits instead of 8, for telemetry accuracy;
-- cap_mim_m3_1 units of 4.0 x 4.0 um instead of 0.5 fF fringe units, because the kit's mismatch model gives a 1.0 x 1.0 um unit a sigma of 2.87 %, which would put the MSB's weight error at 0.46 LSB, while the 4.0 x 4.0 um unit keeps it near 0.11 LSB;
+- cap_mim_m3_1 units of 4.0 x 4.0 um instead of 0.5 fF fringe units. The plan sized the unit from a sigma of 2.87 % for a 1.0 x 1.0 um unit, which would put the MSB's weight error near 0.46 LSB. The kit's mismatch model draws much less (0.12 % for the 4.0 x 4.0 um unit), so `weights` shows 0.035 LSB at worst, and the unit stays at 4.0 x 4.0 um until the plan is reviewed again;
 - a synchronous 7 MHz clock, 14 clocks a conversion, instead of asynchronous timing;
 - a PMOS-input preamplifier ahead of the StrongARM latch, which divides the latch's offset by its gain and keeps the kickback off the array.
 
@@ -81,7 +81,7 @@ Not run yet: no layout is drawn, so nothing is extracted and the array is the sc
 | `valid` | output | One clock high with each new code |
 | `sampled` | output | Rises on clock 5's rising edge, once the input is held, and falls with `valid`. The host switches its input multiplexer on its rising edge, which gives the next channel the whole tracking time. |
 
-A host that switches its multiplexer on `valid` instead leaves the next conversion only 357 ns of tracking, or 214 ns through a register, so it must use `sampled`.
+A host that switches its multiplexer on `valid` instead leaves the next conversion only 2.5 clocks (357 ns) of tracking, or 1.5 clocks (214 ns) through a register, as the timing table gives, so it must use `sampled`.
 
 ## Use
 
@@ -91,7 +91,7 @@ A host that switches its multiplexer on `valid` instead leaves the next conversi
 |---|---|
 | `make` | builds the controller's d_cosim library and runs `convert` at tt (`make CORNER=ss_cold` for another corner). It ends with status 1 until the model is built, because `convert` does not print `model_diff_lsb` yet. |
 | `make test` | builds the library and runs the pytest tests |
-| `signoff run signoff/adc.toml` | every bench at every corner, about 5 minutes on 8 cores |
+| `signoff run signoff/adc.toml` | every bench at every corner, 220 s on 8 cores inside `.ci/run` |
 | `.ci/run` | installs what it uses, then `make test` and `signoff run` on each configuration |
 
 ## Files
