@@ -6,13 +6,19 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-.PHONY: all convert test
+.PHONY: all convert model test
 
 # Converter at one corner
 all: convert
 
 convert: cosim gds
 	$(SIGNOFF) sim signoff/adc.toml convert --corner $(CORNER)
+
+# Real-number model at one corner, its block runs included
+SAMPLES ?= 0
+
+model: gds
+	$(SIGNOFF) sim signoff/adc.toml model --corner $(CORNER) --samples $(SAMPLES)
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
@@ -72,3 +78,24 @@ crossings: cosim gds
 	$(SIGNOFF) sim signoff/crossings/passives.toml $(CROSSING_BENCHES) --corner tt_passives_high,tt_passives_low \
 	  -j $(JOBS) --out build/crossings/passives || status=1; \
 	exit $$status
+
+# Controller: self-checking bench and reset test in Icarus, and the stock OpenROAD flow
+.PHONY: logic flow
+
+logic:
+	$(PYTHON) scripts/logic_bench.py --out build/logic
+
+flow:
+	scripts/flow.sh build/flow
+
+# Datasheet: results table and plots from a finished `signoff run signoff/adc.toml`
+# (the plots need matplotlib)
+RUN ?= build/signoff/adc/spec
+RUN_NAME ?= signoff run signoff/adc.toml
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) scripts/results_table.py $(RUN)/values.csv --config signoff/adc.toml \
+	  --source "spec/values.csv of \`$(RUN_NAME)\`" --output doc/results_table.rst
+	cd scripts && $(PYTHON) plot_results.py --model $(abspath $(RUN))/model/tt_sample_1 \
+	  --convert $(abspath $(RUN))/convert/tt --run "$(RUN_NAME)" --out $(abspath doc)

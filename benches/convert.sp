@@ -54,7 +54,7 @@ xadc vdd vss vref vcm inp inn track_top track dac9 dac8 dac7 dac6 dac5 dac4 dac3
 .control
 save v(vdd) v(vref_source) v(vcm_source) i(vdd) i(vref) i(vcm) v(valid) v(track_top)
 + v(inp_source) v(inn_source) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-+ v(xadc.top_p) v(xadc.top_n)
++ v(xadc.top_p) v(xadc.top_n) v(strobe)
 tran 1n $&tstop
 
 * top-plate excursions: below about -0.3 V the top switch's junction and its NMOS in reverse conduct
@@ -87,11 +87,14 @@ meas tran common_avg avg p_common from=t_begin to=t_end
 let power_uw = (supply_avg + reference_avg + common_avg)*1e6
 echo "power_uw = $&power_uw"
 
+* top plates for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata top_plates.txt v(xadc.top_p) v(xadc.top_n) v(track_top) v(strobe)
+
 * codes for the post script
 linearize v(vdd) v(vref_source) v(valid) v(track_top) v(inp_source) v(inn_source) v(data9) v(data8) v(data7) v(data6)
 + v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-set wr_singlescale
-set wr_vecnames
 wrdata convert.txt v(vdd) v(vref_source) v(valid) v(track_top) v(inp_source) v(inn_source) v(data9) v(data8) v(data7)
 + v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 .endc

@@ -75,5 +75,15 @@ let top_step_mv = (sampled - before) * 1000
 echo "top_step_mv = $&top_step_mv"
 let injection_mv = top_step_mv / alpha
 echo "injection_mv = $&injection_mv"
+
+* Each side's step
+* for the real-number model; read at the first time point from each instant rather than by meas,
+* so that the bench's figures stay as they are. Both plates are flat there.
+let at_before = length(time) - mean(time ge 99n) * length(time)
+let at_sampled = length(time) - mean(time ge 171.45n) * length(time)
+let step_p_mv = (v(top_p)[at_sampled] - v(top_p)[at_before]) * 1000
+let step_n_mv = (v(top_n)[at_sampled] - v(top_n)[at_before]) * 1000
+echo "step of top_p: $&step_p_mv mV"
+echo "step of top_n: $&step_n_mv mV"
 .endc
 .end

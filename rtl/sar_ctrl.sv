@@ -32,6 +32,7 @@ module sar_ctrl (
   logic [9:0] code;
   logic       converting;
   logic       top_open;
+  logic       clk_n;
 
   // Reset synchroniser
   always_ff @(posedge clk or negedge rst_n)
@@ -81,8 +82,23 @@ module sar_ctrl (
   assign track_top = ~(converting | top_open);
 
   // Comparator strobe
-  // The low clock phases of clocks 4 to 13. converting changes just after a rising edge, when
-  // the clock has already risen, so the gate cannot glitch.
-  assign strobe = converting & ~clk;
+  // The low clock phases of clocks 4 to 13, through the kit's clock gate on the inverted clock.
+  // Its latch holds converting while the clock is low, so the flow times the enable as a gating
+  // check and strobe cannot glitch.
+  assign clk_n = ~clk;
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 strobe_gate (
+      .CLK (clk_n),
+      .GATE(converting),
+      .GCLK(strobe)
+  );
+`else
+  logic strobe_enable;
+
+  always_latch if (!clk_n) strobe_enable = converting;
+
+  assign strobe = clk_n & strobe_enable;
+`endif
 
 endmodule
