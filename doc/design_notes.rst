@@ -65,3 +65,21 @@ vlnggen output name and status
 
 Missing library passes silently
    ngspice exits with status 0 when ``d_cosim`` can't load its library, and the outputs stay low. ``tests/test_controller.py`` fails on any error line in the log and on a missing waveform file.
+
+Strobe held through a reset in the low clock phase
+   With the strobe made by the kit's clock gate, the gate's latch holds its enable while the clock is low. A reset asserted in that phase therefore leaves ``strobe`` high until the next rising edge, where the plain AND gate of the first cut dropped it at once. The comparator acts only on the rising edge of ``strobe``, so the extra time in evaluation is harmless. The reset test holds ``strobe`` to a known level from 20 ns after the next rising edge, and every other output from 20 ns after the assertion.
+
+Delay cells at the ports
+   The flow's port buffering put slow delay cells (clkdlybuf4s15_1) on every port. The setup slack stayed positive, but the cells cost about 120 um2. ``BUFFER_PORTS_ARGS`` now asks for buf_2.
+
+Random stimulus that never moved
+   In Icarus a ``$dist_uniform(seed, ...)`` written inside a task's argument list does not advance its seed, so the first version of the logic bench converted the same "random" input 1000 times. The draw now goes through a variable, and the bench fails when its random inputs don't spread across their span.
+
+Model
+-----
+
+Converter gain below alpha
+   ``alpha`` compares the top plate's response with the comparator attached against the array alone, so it leaves out the array's own top-plate parasitic (about 97 fF a side). The model's gain from the input to the comparator, the array over everything on its top plate, is 0.893 at tt where ``alpha`` gives 0.902, so the converter's offset referred through ``alpha`` read about 1 % low. The datasheet takes the converter's offset from the model's transfer instead.
+
+DNL in sixteenths of an LSB
+   The model's transfer comes from a ramp histogram with 16 steps an LSB, so its DNL and INL are read to 1/16 LSB (0.0625 LSB). The worst DNL of 0.25 LSB at most samples is four steps.

@@ -12,8 +12,10 @@ TONE_SAMPLES = 4096
 # 239.87 kHz; odd, so that every sample lands on its own phase
 TONE_BIN = 1965
 
-# ramp for DNL and INL: 16 steps an LSB, 8 LSB past each end
-RAMP_OVERRANGE_LSB = 8
+# Ramp for DNL and INL, 16 steps an LSB
+# It runs 32 LSB (75 mV) past each end, so that a converter with tens of millivolts of offset
+# still reaches both end codes and its SNDR is still reported.
+RAMP_OVERRANGE_LSB = 32
 RAMP_STEPS_PER_LSB = 16
 
 
