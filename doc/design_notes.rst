@@ -81,5 +81,8 @@ Model
 Converter gain below alpha
    ``alpha`` compares the top plate's response with the comparator attached against the array alone, so it leaves out the array's own top-plate parasitic (about 97 fF a side). The model's gain from the input to the comparator, the array over everything on its top plate, is 0.893 at tt where ``alpha`` gives 0.902, so the converter's offset referred through ``alpha`` read about 1 % low. The datasheet takes the converter's offset from the model's transfer instead.
 
+Model bench stopped by a large offset
+   The first model bench ran its ramp 8 LSB past each end of the range. Under the planted preamplifier fault the converter's offset reached about 20 mV (8.5 LSB) at ff_hot, the ramp no longer reached code 0, and 8 of the fault's 30 runs stopped without an SNDR, so the fault counted as not caught. The ramp now runs 32 LSB (75 mV) past each end, and all 30 runs report.
+
 DNL in sixteenths of an LSB
    The model's transfer comes from a ramp histogram with 16 steps an LSB, so its DNL and INL are read to 1/16 LSB (0.0625 LSB). The worst DNL of 0.25 LSB at most samples is four steps.

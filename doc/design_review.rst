@@ -49,7 +49,7 @@ First review
      - A full-scale tone passes code 1023, and a 1 LSB offset clips one peak, adding about 0.6 mV rms.
      - Margin
      - The SNDR budget carries the clipping term; the tone stays at full scale.
-     - ``sndr`` (not built yet, listed in ``signoff/pending``)
+     - ``sndr``, 10 samples at three corners on the real-number model with the tone at full scale: worst 60.69, 60.71 and 60.47 dB at tt, ss_cold and ff_hot (``signoff run signoff/adc.toml``)
    * - 8
      - The mismatch rows, ``convert`` and two extractions come to about 150 CPU minutes, more than planned.
      - Margin
@@ -107,12 +107,12 @@ The first cut met every row at all three corners. The review then read its netli
      - The product is judged by its offset at the converter's input, but only the comparator's was measured. The comparator sees alpha of the residue, so its offset grows by 1/alpha there, and the top switches' injection mismatch adds to it. ``settle`` divided the top plate's error by the input LSB.
      - Margin; the main figure unmeasured
      - ``alpha`` prints the comparator's share of the residue, ``injection`` the top switches' step referred to the input with its sigma as a project row, and ``settle`` states its error in LSB at the top plate. The latch's input pair grew from 8 to 48 um2 a device, which brought the comparator from 1.07 to 1.20 mV down to 0.96 to 0.99 mV.
-     - ``alpha``, ``injection`` (30 samples) and ``offset`` (30 samples) at three corners: alpha 0.902, 0.928 and 0.865, injection sigma 4.4, 3.3 and 5.6 uV, comparator offset sigma 0.964, 0.983 and 0.988 mV at tt, ss_cold and ff_hot, so 1.07, 1.06 and 1.14 mV at the converter's input against the 1.2 mV target (``signoff run signoff/adc.toml`` and ``signoff sim signoff/adc.toml alpha``; comparator on the schematic, array extracted)
+     - ``alpha``, ``injection`` (30 samples) and ``offset`` (30 samples) at three corners: alpha 0.902, 0.928 and 0.865, injection sigma 4.4, 3.3 and 5.6 uV, comparator offset sigma 0.964, 0.983 and 0.988 mV at tt, ss_cold and ff_hot, so 1.07, 1.06 and 1.14 mV at the converter's input against the 1.2 mV target (``signoff run signoff/adc.toml`` and ``signoff sim signoff/adc.toml alpha``; comparator on the schematic, array extracted). The model bench measures the converter's offset from its transfer: sigma 0.92, 0.93 and 1.06 mV over 10 samples at tt, ss_cold and ff_hot, or about 1.08, 1.07 and 1.15 mV for the comparator's 30 samples over the model's gain (``signoff run signoff/adc.toml``, ``model`` bench).
    * - 13
      - ``strobe = converting & ~clk`` is logic on the clock path; the flow's slack says nothing about it unless it is a clock-gating cell or a declared generated clock.
      - Margin: timing unproven
-     - For the controller's flow, which is not built yet.
-     - Pending: the ``flow`` bench (``signoff/pending``)
+     - ``strobe`` is the inverted clock through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) with ``converting`` as its enable, so the enable is timed as a clock-gating check and the strobe's edges as clock edges to an output port.
+     - ``flow``: no violation and positive setup and hold slack at the slow and fast corners with a 5 % derate; worst setup and hold slack 1.326 and 0.436 ns slow, 2.282 and 0.145 ns fast, on output and reset paths. On the routed controller of that run, with the slow corner's Liberty, parasitics and derate, the clock gate's enable has 70.2 ns of setup and 72.1 ns of hold slack (``report_checks -to strobe_gate/GATE`` in OpenROAD). The reset test and the logic bench cover the strobe in Icarus, and ``convert`` through d_cosim.
    * - 14
      - With met4 over the row gaps and met2 bit lines under them, each crossing couples a few aF from a bit line to the top plate, by length and not by units, which leaves the MSB about 0.4 LSB short on the extracted array.
      - Row fails
@@ -126,7 +126,7 @@ The first cut met every row at all three corners. The review then read its netli
    * - 16
      - A full-scale tone clips one peak by the converter's offset plus the last code; at 1.7 mV sigma SNDR falls to about 57.5 dB against its 58.5 dB budget.
      - Margin
-     - For the real-number model, which is not built yet; the converter's offset target of 1.2 mV sigma comes from it.
-     - Pending: ``sndr`` (``signoff/pending``)
+     - The converter's offset target of 1.2 mV sigma. The model bench refers the comparator's offset and noise through the array's attenuation and clips the full-scale tone by the converter's own offset.
+     - ``sndr``, 10 samples at three corners: worst 60.47 dB at ff_hot against 56 dB, with a converter offset sigma of 0.92, 0.93 and 1.06 mV at tt, ss_cold and ff_hot over the 10 samples. The planted preamplifier fault, 12 to 20 mV of offset at the comparator, takes it to 45.9 to 51.9 dB.
 
 Sample gates and plate drivers hold no accuracy of their own. The converter samples on the bottom plates and the top switches open first, so the charge that sets the code is fixed on the top plates at that instant: a sample gate's resistance, injection or mismatch afterwards moves only floating bottom plates, which the drivers then take to VREF or ground. A plate driver's resistance sets only how fast its plate settles, and its mismatch changes a time constant, not a final value. ``settle`` leaves 0.0015, 0.042 and 0.0014 LSB at the top plate half a clock after the bit-deciding step at tt, ss_cold and ff_hot, against 0.25 LSB (``signoff run signoff/adc.toml``).

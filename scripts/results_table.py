@@ -18,18 +18,20 @@ class TableError(Exception):
 def read_rows(config):
     """The [[spec]] rows of a configuration and the files it includes, by name."""
     rows = {}
-    paths = [Path(config)]
-    while paths:
-        path = paths.pop()
+
+    # included files first, so that the locked rows lead
+    def read(path):
         try:
             data = tomllib.loads(path.read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise TableError(f"{path}: {error}") from error
         includes = data.get("include", [])
         for include in [includes] if isinstance(includes, str) else includes:
-            paths.append(Path(include) if Path(include).is_absolute() else Path(config).parent.parent / include)
+            read(Path(include) if Path(include).is_absolute() else Path(config).parent.parent / include)
         for row in data.get("spec", []):
             rows[row["name"]] = row
+
+    read(Path(config))
     if not rows:
         raise TableError(f"{config}: no [[spec]] rows")
     return rows
@@ -90,7 +92,7 @@ def meets(row, value):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.5g}"
 
 
 def table(rows, values, source):
@@ -110,8 +112,9 @@ def table(rows, values, source):
         measured = {corner: values[(name, corner)] for corner in CORNERS if (name, corner) in values}
         if measured:
             met = all(meets(row, value) for value, _, _ in measured.values())
-            netlists = sorted({netlist for _, netlist, _ in measured.values()})
-            state = ("met" if met else "missed") + " on the " + " and ".join(netlists)
+            # "configured": a project command's figure, on no netlist
+            netlists = sorted({netlist for _, netlist, _ in measured.values()} - {"configured"})
+            state = ("met" if met else "missed") + (" on the " + " and ".join(netlists) if netlists else "")
             if row.get("stretch"):
                 state += " (stretch)"
         else:

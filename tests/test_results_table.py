@@ -91,3 +91,9 @@ def test_missing_inputs_fail(tmp_path, rows):
         results_table.read_values(tmp_path / "values.csv", rows)
     assert results_table.main([str(tmp_path / "missing.csv"), "--config", str(CASES / "config.toml"), "--output", str(tmp_path / "out.rst")]) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_locked_rows_lead_and_commands_name_no_netlist(tmp_path, rows):
+    assert list(rows)[:2] == ["codes", "noise"]
+    values = results_table.read_values(write(tmp_path, "codes,tt,0.0,LSB,configured\n"), rows)
+    assert "     - met\n" in results_table.table(rows, values, "a test")
