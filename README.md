@@ -127,9 +127,9 @@ A host that switches its multiplexer on `valid` instead leaves the next conversi
 | `make flow` | the controller through the stock OpenROAD flow, timed at its slow and fast corners, in `build/flow` (about 2 minutes) |
 | `make datasheet` | the datasheet's results table and plots from a finished `signoff run signoff/adc.toml` (`RUN=` for another run's `spec` folder) |
 | `make crossings` | `convert`, `settle`, `decide` and `offset` at the crossings of the specification's ranges, outside CI; results in `doc/crossings.rst` |
-| `signoff run signoff/adc.toml` | every bench at every corner on the extracted array, with the planted faults, about 20 minutes on 8 cores inside `.ci/run` (635 s for its benches, 568 s for its three faults) |
+| `signoff run signoff/adc.toml` | every bench at every corner on the extracted array, with the planted faults, 20 to 24 minutes on 8 cores inside `.ci/run` (635 to 721 s for its benches, 568 to 699 s for its three faults) |
 | `signoff run signoff/cdac.toml` | DRC, LVS, extraction and `weights` of the drawn array, about 15 s (Magic extracts the 1024 units in about 1 s) |
-| `.ci/run` | installs what it uses, then `make test`, `make gds` and `signoff run` on each configuration; 1235 s in all on 8 cores in a clean-clone run |
+| `.ci/run` | installs what it uses, then `make test`, `make gds` and `signoff run` on each configuration; 1235 and 1449 s in all on 8 cores in two clean-clone runs of this design |
 
 ## Files
 
