@@ -23,14 +23,18 @@ model: gds
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-# Drawn capacitor array (klayout.db)
+# Drawn cells (klayout.db)
 .PHONY: gds
 
-gds: build/gds/cdac.gds
+gds: build/gds/cdac.gds build/gds/preamp.gds build/gds/strongarm.gds
 
 build/gds/cdac.gds: layout/cdac.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/cdac.py $@
+
+build/gds/preamp.gds build/gds/strongarm.gds: build/gds/%.gds: layout/%.py layout/shapes.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/$*.py $@
 
 # Typed-out capacitor array
 spice/cdac.spice: scripts/gen_cdac.py
@@ -88,8 +92,8 @@ logic:
 flow:
 	scripts/flow.sh build/flow
 
-# Datasheet: results table and plots from a finished `signoff run signoff/adc.toml`
-# (the plots need matplotlib)
+# Datasheet: results table and plots from a finished `signoff run signoff/adc.toml`, and the array's map
+# (the plots need matplotlib, the map klayout as well)
 RUN ?= build/signoff/adc/spec
 RUN_NAME ?= signoff run signoff/adc.toml
 .PHONY: datasheet
@@ -99,3 +103,4 @@ datasheet:
 	  --source "spec/values.csv of \`$(RUN_NAME)\`" --output doc/results_table.rst
 	cd scripts && $(PYTHON) plot_results.py --model $(abspath $(RUN))/model/tt_sample_1 \
 	  --convert $(abspath $(RUN))/convert/tt --run "$(RUN_NAME)" --out $(abspath doc)
+	$(PYTHON) scripts/render_cdac_map.py doc/cdac_map.png

@@ -18,10 +18,12 @@ rn plate_n inn 200
 xarray_p inp 0 0 0 0 0 0 0 0 0 0 0 cdac
 xarray_n inn 0 0 0 0 0 0 0 0 0 0 0 cdac
 
-xpre inp inn outp outn vdd_pre 0 preamp
+xbias bias vdd_pre 0 preamp_bias
+xpre inp inn outp outn bias vdd_pre 0 preamp
 
 * Next stage
-* wire estimate
+* wire estimates
+cwb bias 0 5f
 cwp outp 0 10f
 cwn outn 0 10f
 xlatch outp outn strobe comp vdd 0 strongarm

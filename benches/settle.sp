@@ -1,5 +1,6 @@
 top-plate settling half a clock after the MSB step
 .include $ROOT/spice/dac_side.spice
+.include $ROOT/spice/comparator.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -50,7 +51,8 @@ xside_p top_p inp p9 p8 p_low p_low p_low p_low p3 p_low p_low p_low vss track t
 xside_n top_n inn n9 n8 n_high n_high n_high n_high n3 n_high n_high n_high vdd track track_b vref vdd vss dac_side
 xtop_p top_p vcm track_top vss top_switch
 xtop_n top_n vcm track_top vss top_switch
-xpreamp top_p top_n out_p out_n vdd vss preamp
+* comparator in reset, as between strobes
+xcomp top_n top_p vss comp vdd vss comparator
 
 .save v(top_p) v(top_n) v(vref_source)
 .control

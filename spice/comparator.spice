@@ -1,10 +1,11 @@
-* Comparator: preamplifier and latch
+* Comparator: bias, preamplifier and latch
 .subckt comparator inp inn strobe comp vdd vss
-xpre inp inn outp outn vdd vss preamp
+xbias bias vdd vss preamp_bias
+xpre inp inn outp outn bias vdd vss preamp
+xlatch outp outn strobe comp vdd vss strongarm
 
-* wire estimate
+* wire estimates between the cells
+cwb bias vss 5f
 cwp outp vss 10f
 cwn outn vss 10f
-
-xlatch outp outn strobe comp vdd vss strongarm
 .ends
