@@ -26,13 +26,13 @@ test: cosim
 # Drawn cells (klayout.db)
 .PHONY: gds
 
-gds: build/gds/cdac.gds build/gds/preamp.gds build/gds/strongarm.gds
+gds: build/gds/cdac.gds build/gds/preamp_bias.gds build/gds/preamp.gds build/gds/strongarm.gds
 
 build/gds/cdac.gds: layout/cdac.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/cdac.py $@
 
-build/gds/preamp.gds build/gds/strongarm.gds: build/gds/%.gds: layout/%.py layout/shapes.py
+build/gds/preamp_bias.gds build/gds/preamp.gds build/gds/strongarm.gds: build/gds/%.gds: layout/%.py layout/shapes.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/$*.py $@
 
@@ -63,7 +63,8 @@ clean-cosim:
 	rm -rf $(COSIM_DIR)
 
 # Crossings of the specification's ranges that the three corners leave out, outside CI.
-# Each is the locked corner with one of supply or temperature moved to its other end.
+# Each is the locked corner with one of supply or temperature moved to its other end; the
+# drawn comparator's nominal offset runs there too.
 CROSSINGS := ss_cold:vdd=1.89 ff_hot:vdd=1.71 ss_cold:temp=105 ff_hot:temp=-40
 CROSSING_BENCHES := convert settle decide offset
 JOBS ?= 8
@@ -73,14 +74,18 @@ JOBS ?= 8
 crossings: cosim gds
 	status=0; \
 	for crossing in $(CROSSINGS); do \
-	  corner=$${crossing%%:*}; at=$${crossing#*:}; \
+	  corner=$${crossing%%:*}; at=$${crossing#*:}; place=$$corner-$$(echo $$at | tr = -); \
 	  echo "== $$corner at $$at"; \
 	  $(SIGNOFF) sim signoff/adc.toml $(CROSSING_BENCHES) --corner $$corner --at $$at -j $(JOBS) \
-	    --out build/crossings/$$corner-$$(echo $$at | tr = -) || status=1; \
+	    --out build/crossings/$$place || status=1; \
+	  $(SIGNOFF) sim signoff/comparator.toml offset --corner $$corner --at $$at -j $(JOBS) \
+	    --out build/crossings/$$place-nominal || status=1; \
 	done; \
 	echo "== passives against transistors"; \
 	$(SIGNOFF) sim signoff/crossings/passives.toml $(CROSSING_BENCHES) --corner tt_passives_high,tt_passives_low \
 	  -j $(JOBS) --out build/crossings/passives || status=1; \
+	$(SIGNOFF) sim signoff/crossings/comparator_passives.toml offset --corner tt_passives_high,tt_passives_low \
+	  -j $(JOBS) --out build/crossings/passives-nominal || status=1; \
 	exit $$status
 
 # Controller: self-checking bench and reset test in Icarus, and the stock OpenROAD flow

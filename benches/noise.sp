@@ -30,19 +30,11 @@ xload comp 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
 * by that gain, is left out. KLU breaks .noise, hence the sparse solver.
 .control
 option sparse
-noise v(xcomp.outp, xcomp.outn) vp dec 20 1k 10G 1
+noise v(xcomp.outp, xcomp.outn) vp dec 20 1k 10G
 setplot noise1
 let gain = onoise_spectrum[0] / inoise_spectrum[0]
 setplot noise2
 let noise_mv = onoise_total / noise1.gain * 1000
 echo "noise_mv = $&noise_mv"
-
-* Load share
-* shows that the poly resistors make noise in the model; the 1 that ends the
-* noise line keeps each device's total
-let load_p = "onoise_total_r.xcomp.xpre.xrp.rbody"
-let load_n = "onoise_total_r.xcomp.xpre.xrn.rbody"
-let load_noise_mv = sqrt(load_p^2 + load_n^2) / noise1.gain * 1000
-echo "load_noise_mv = $&load_noise_mv"
 .endc
 .end
