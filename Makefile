@@ -109,3 +109,10 @@ datasheet:
 	cd scripts && $(PYTHON) plot_results.py --model $(abspath $(RUN))/model/tt_sample_1 \
 	  --convert $(abspath $(RUN))/convert/tt --run "$(RUN_NAME)" --out $(abspath doc)
 	$(PYTHON) scripts/render_cdac_map.py doc/cdac_map.png
+
+# Pictures of the drawn cells, from their GDS
+DRAWN := cdac preamp_bias preamp strongarm
+.PHONY: pictures
+
+pictures: gds
+	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/render_layout.py build/gds/$$cell.gds doc/$${cell}_layout.png; done

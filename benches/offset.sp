@@ -29,25 +29,25 @@ xload comp 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
 .ic v(comp)=0
 .save v(comp) v(vdd)
 
-* One strobe a trial, comp read 34 ns after it rises. The bracket's two ends are
-* checked first, so a trip point outside it prints no figure. The latch decides
-* within 0.3 ns of the strobe edge: steps over 0.02 ns move the trip point by up
-* to 0.5 mV. A step that divides the edge times stops the run with a timestep too
-* small, so it is 0.019 ns.
+* One strobe a trial, comp read 14 ns after it rises: within 10 uV of the trip point
+* the drawn latch decides in 4 ns at ss_cold. The bracket's two ends are checked
+* first, so a trip point outside it prints no figure. Steps over 0.02 ns moved the
+* trip point by up to 0.5 mV, and a step that divides the edge times stops the run
+* with a timestep too small, so it is 0.019 ns.
 .control
 set low = -50m
 set high = 50m
 
 alterparam dv = $low
 reset
-tran 0.01n 40n 0 0.019n
+tran 0.01n 20n 0 0.019n
 let last = length(time) - 1
 let low_decided = v(comp)[last] lt v(vdd)[0] / 2
 set low_decided = "$&low_decided"
 
 alterparam dv = $high
 reset
-tran 0.01n 40n 0 0.019n
+tran 0.01n 20n 0 0.019n
 let last = length(time) - 1
 let high_decided = v(comp)[last] gt v(vdd)[0] / 2
 set high_decided = "$&high_decided"
@@ -58,7 +58,7 @@ if $low_decided and $high_decided
     set middle = "$&middle"
     alterparam dv = $middle
     reset
-    tran 0.01n 40n 0 0.019n
+    tran 0.01n 20n 0 0.019n
     let last = length(time) - 1
     if v(comp)[last] gt v(vdd)[0] / 2
       set high = "$middle"

@@ -231,17 +231,20 @@ Area
    * - Controller
      - 3,053 um2
      - ``flow``: the core at 40 % utilisation, with 1,491 um2 of standard cells
+   * - Comparator
+     - 6,310 um2
+     - The drawn cells' LVS figures: ``preamp`` 3,734 um2 (91.6 x 40.7 um), ``preamp_bias`` 1,738 um2 (32.0 x 54.3 um) and ``strongarm`` 839 um2 (40.3 x 20.8 um)
    * - Rest of the analog core
-     - about 7,600 um2
-     - An estimate: twice the 3,816 um2 of device area (2,670 um2 of transistors with their junctions, 987 um2 of poly resistors and 159 um2 of kit buffers) from ``scripts/device_area.py`` on the schematics. These blocks are not drawn.
+     - about 3,400 um2
+     - An estimate for the blocks not drawn (sample gates, plate drivers, top switches and kit buffers): 2.6 times their 1,250 um2 of transistors with their junctions, and 159 um2 of kit buffers, from ``scripts/device_area.py`` on the schematics. 2.6 is what the drawn comparator took over its own device area of 2,407 um2.
    * - Total
-     - about 42,000 um2
+     - about 44,400 um2
      -
 
 Plots
 -----
 
-Each plot names the run that made it in its corner: the model bench at tt, sample 1, and ``convert`` at tt, both from the same ``signoff run``. ``make datasheet`` draws them again from a finished run.
+Each plot names the run that made it in its corner: the model bench at tt, sample 1, and ``convert`` at tt, both from the same ``signoff run``. ``make datasheet`` draws them again from a finished run, with the array's map. ``make pictures`` renders the drawn cells from their GDS.
 
 .. image:: model_spectrum.png
    :alt: Spectrum of the model's full-scale tone
@@ -252,7 +255,21 @@ Each plot names the run that made it in its corner: the model bench at tt, sampl
 .. image:: conversion_top_plates.png
    :alt: Top plates through one conversion of convert
 
+.. image:: cdac_map.png
+   :alt: Map of one side's capacitor array, each unit coloured by its bit
+
 .. image:: cdac_layout.png
    :alt: One side's drawn capacitor array, 32 x 32 units in a ring of dummies
 
-At the start of the conversion the bottom plates return to the inputs and the top switches pull the top plates back to VCM. They sit there until the sampling instant at 500 ns, jump apart by the sampled input and the MSB trial when ``track`` falls, and then step toward each other with each trial until they meet near 0.6 V. This conversion's input is the centre of code 180. The drawn array is one side, 1024 units of 2.0 x 2.0 um with the LSB and the terminating unit at the centre, met4 straps along the rows over the capacitors only and met2 bit lines under the bottom plates.
+.. image:: preamp_layout.png
+   :alt: The drawn preamplifier: tail, input pair in a two-row cross quad, and the loads
+
+.. image:: preamp_bias_layout.png
+   :alt: The drawn bias cell: the lvt diode above its chain of 25 um poly segments
+
+.. image:: strongarm_layout.png
+   :alt: The drawn StrongARM latch: input cross quad on the left, the latch mirrored about its axis
+
+At the start of the conversion the bottom plates return to the inputs and the top switches pull the top plates back to VCM. They sit there until the sampling instant at 500 ns, jump apart by the sampled input and the MSB trial when ``track`` falls, and then step toward each other with each trial until they meet near 0.6 V. This conversion's input is the centre of code 180. The drawn array is one side, 1024 units of 2.0 x 2.0 um with the LSB and the terminating unit at the centre, met4 straps along the rows over the capacitors only and met2 bit lines under the bottom plates. Its map shows where each bit's units sit: every bit is point-symmetric about the centre, and the edge columns hold a sixteenth of bits 9 to 6.
+
+The preamplifier's pair is two rows of 15 x 1.5 um fingers, each its own island with its source on the left, half of each device in each row and a dummy at each row end, in one n-well tied to ``tail``. Its loads are four 25 um segments each, interleaved in one block with a dummy at each end, and the bias chain is drawn from the same segments so that the ratio of the loads to the chain holds. The latch is mirrored about its horizontal axis, with its input pair as a cross quad of 6 x 1 um fingers and every net that crosses the axis run in pairs of equal length between guard lines. ``scripts/render_cdac_map.py`` draws the map from the placement in ``layout/cdac.py``, and ``scripts/render_layout.py`` renders each cell from its GDS.

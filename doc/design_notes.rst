@@ -54,6 +54,38 @@ Trip point that followed the time step
 ngspice control-block traps in the offset search
    Inside ``let`` and ``if``, ``<`` and ``>`` are read as redirection, so the search compares with ``lt`` and ``gt``. Vectors made with ``let`` are lost at each new ``tran`` plot, so the bisection keeps its state in ``set`` variables.
 
+Comparator layout
+-----------------
+
+Figures in this section come from ``signoff sim`` on the extracted cells at the corner named, in scratch configurations that drew one cell at a time while the others stayed schematic, unless the entry names ``signoff run signoff/comparator.toml``, in which every cell of the comparator is drawn.
+
+Load segments raise the common mode
+   Each 100 um load is drawn as four 25 um segments of res_high_po so that the two loads share one centroid. The kit's model gives every segment its own head resistance, about 222 ohm, so a drawn load is about 3.6 % above one 100 um resistor, and with the schematic bias the output common mode and the gain rose from 0.520 V and 7.46 to 0.537 V and 7.69 at tt. The bias chain is now drawn from the same 25 um segments, four a resistor, so that the ratio of the loads to the chain holds. With the drawn bias the preamplifier gives 0.521 V and 7.51 at tt (``preamp_bias``).
+
+Split diode fingers change the mirror
+   The bias diode drawn as two 4 um fingers passed LVS, but the output common mode fell to 0.499 V and the gain to 7.26 at tt. At the drawn source-gate voltage of 0.755 V two 4 um fingers carry 5.2 % more current than one 8 um finger (the narrow-width effect), while the tail's two 20 um fingers behave as its single 40 um device, so the mirror's ratio fell from 5.26 to 4.99 (single devices in a hand-written ngspice deck). The diode is now one 8 um finger between dummies, as in the schematic.
+
+Dummy kept by LVS
+   A dummy finger whose strips sat on two nets (bias and vdd) is not a shorted device, so LVS kept it and failed. Every dummy now has all its terminals on one net (tail in the pair, bias or vdd beside the diode), and LVS drops it.
+
+Output wiring of the preamplifier
+   With met1 straps over the full length of each 15 um finger, ``outp`` and ``outn`` carried about 80 fF of wiring each, over the 50 fF that the preamplifier's recovery within the half clock allows. The source and drain strips are now li, with met1 only at their channel end, which leaves 45.95 and 45.78 fF on ``outp`` and ``outn`` (``signoff extract``). The strips add roughly 20 ohm a device, equal on both sides.
+
+First latch offset from wiring asymmetry
+   The first drawn latch gave +0.235 mV of nominal offset at tt, over the 0.1 mV that the project row allows. A copy of its extracted netlist with every mirrored pair of capacitors averaged gave -0.009 mV, as the schematic does, so the whole residue was capacitance asymmetry. Added capacitors on the schematic put the sensitivity at -1.17 mV a femtofarad on ``xp``, -0.77 mV on the latch's ``outn`` and +0.067 mV on ``inp`` (tt). The ``inn`` riser ran beside the left dummy's tail straps, 1.0 fF more to ``tail`` than ``inp`` had, which alone was worth +0.30 mV. The input risers now run between vdd guards, the latch's cross links and the set-reset nets run the full height between ground shields, all four set-reset buses have one length, and the right dummy's drain strap mirrors the tail spine beside the ``xn`` joiner. The nominal offset is now +0.015, +0.021 and -0.009 mV at tt, ss_cold and ff_hot (``signoff run signoff/comparator.toml``).
+
+Riser spacing on met3
+   Risers 0.6 um apart failed m3.2 in both decks, because their 0.33 um via2 pads came 0.285 um from the next line. The pitch is now 0.65 um.
+
+Straps that stopped short of the diffusion
+   When the latch moved to the shared finger row, its wires still ended at the diffusion edge while the row's met1 straps stop at their contacts, about 0.15 um inside. LVS then saw 16 separate input devices, each on a drain net of its own, and DRC found m1.2 gaps. The latch's rows now extend every full strap to the diffusion edge.
+
+Decision time with the drawn latch
+   ``decide`` rose from 0.90, 1.11 and 0.76 ns on the schematic to 1.57, 2.09 and 1.27 ns at tt, ss_cold and ff_hot (``signoff run signoff/comparator.toml``), against 30 ns. Most of it is the wiring on the latch's ``xp`` and ``xn``. Shortening the input pair's met1 drain straps to their channel end took ``xp`` from 21.2 to 15.6 fF, and the two nodes now differ by under 0.01 fF. The preamplifier's recovery is inside this figure, because the 1.2 mV input follows a full-scale opposite one.
+
+Load noise share no longer printed
+   ``noise`` printed the loads' share of the comparator's noise, read from the resistors' instance names. The extracted preamplifier is flat and renamed by Magic, so those names are gone, and the bench now prints only the total. A run of the same deck with every device's total kept (``noise`` at tt on the extracted comparator, run by hand in ngspice) showed each of the eight load segments at about 59 uV rms at the output, about 0.022 mV at the input in all, so the poly resistors do make noise in ``.noise``. The total fell from 0.070 to 0.059 mV at tt, mostly because the outputs' 46 fF of wiring narrows the noise bandwidth.
+
 Controller
 ----------
 
@@ -83,6 +115,9 @@ Converter gain below alpha
 
 Model bench stopped by a large offset
    The first model bench ran its ramp 8 LSB past each end of the range. Under the planted preamplifier fault the converter's offset reached about 20 mV (8.5 LSB) at ff_hot, the ramp no longer reached code 0, and 8 of the fault's 30 runs stopped without an SNDR, so the fault counted as not caught. The ramp now runs 32 LSB (75 mV) past each end, and all 30 runs report.
+
+Model samples are not the converter's samples
+   One seed draws its mismatch in the netlist's order, device by device. ``offset`` puts the comparator after two stand-in arrays, the model's block runs each hold a different part, and ``convert`` puts the comparator after both sides, the top switches and the kit buffers, so the same seed gives the same device a different draw in each. Sample 3's comparator offset at tt is -1.61 mV in ``offset`` and +1.36 mV once the comparator comes first in the deck. In the review of the built specification, on inputs near transitions that no bench of the project uses, the model and the transistors at the same four seeds at tt differed by up to 2 LSB. The model's samples are therefore an ensemble of independent draws, and the documents compare the model with the transistors only in distribution, and code for code only without mismatch (``model_agreement``).
 
 DNL in sixteenths of an LSB
    The model's transfer comes from a ramp histogram with 16 steps an LSB, so its DNL and INL are read to 1/16 LSB (0.0625 LSB). The worst DNL of 0.25 LSB at most samples is four steps.

@@ -130,3 +130,48 @@ The first cut met every row at all three corners. The review then read its netli
      - ``sndr``, 10 samples at three corners: worst 60.47 dB at ff_hot against 56 dB, with a converter offset sigma of 0.92, 0.93 and 1.06 mV at tt, ss_cold and ff_hot over the 10 samples. The planted preamplifier fault, 12 to 20 mV of offset at the comparator, takes it to 45.9 to 51.9 dB.
 
 Sample gates and plate drivers hold no accuracy of their own. The converter samples on the bottom plates and the top switches open first, so the charge that sets the code is fixed on the top plates at that instant: a sample gate's resistance, injection or mismatch afterwards moves only floating bottom plates, which the drivers then take to VREF or ground. A plate driver's resistance sets only how fast its plate settles, and its mismatch changes a time constant, not a final value. ``settle`` leaves 0.0015, 0.042 and 0.0014 LSB at the top plate half a clock after the bit-deciding step at tt, ss_cold and ff_hot, against 0.25 LSB (``signoff run signoff/adc.toml``).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With the specification built, the plan's next steps (the comparator drawn, an offset trim, a power-down mode and a reference buffer) were reviewed against the built netlists, the controller and the measured figures, and the built specification itself was reviewed with inputs that no bench of the project uses. Findings 17 to 20 bear on modes that are not built yet, so their benches do not exist yet; each stands in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - With ``pd`` wired straight to the core, a ``pd`` raised just after clock 5 removes the preamplifier's bias while the controller goes on deciding bits 7 to 0 with the latch alone on two equal inputs. ``data`` is then off by up to 255 LSB and ``valid`` still pulses, and the same edge during a calibration leaves a wrong trim code marked as calibrated.
+     - Wrong code
+     - ``pd`` goes to the controller only. Its ``power_down`` output to the core is set once the conversion in progress is done and cleared on the synchronised fall of ``pd``, which starts a fresh conversion with its whole tracking time.
+     - Not built yet: the logic bench with ``pd`` raised at every clock of a conversion and of a calibration, and a transistor bench from power-down to the first code.
+   * - 18
+     - A trim search with ``track`` high lets the bottom plates follow the inputs, so a full-scale 240 kHz tone pushes 8.6 uA a side through the top switches and shows the comparator 8.6 mV at tt and 21 mV at ss_cold, beyond the trim's range. The model, which holds the charge of the last sampling instant, cannot show it.
+     - Wrong trim
+     - During the search ``track`` is low with the plates at the start code and ``track_top`` is high, so nothing moves and both top plates sit on VCM. The model holds its top plates at VCM while ``track_top`` is high.
+     - Not built yet: the trim bench on transistors with a full-scale tone at the inputs during the calibration.
+   * - 19
+     - A trim current that follows the tail weighs 1 / (gm/Id) of the pair: 0.069, 0.056 and 0.093 at tt, ss_cold and ff_hot. Seven bits cannot give both a 0.1 mV step and a 5 mV range at every corner, and a code found at 27 C leaves about 0.5 mV of a 2 mV offset at 105 C.
+     - Range not covered; drift unmeasured
+     - An 8-bit code. The model trims at 27 C and converts at -40 and 105 C, and the datasheet gives the drift and asks the host to calibrate again after a change of die temperature.
+     - Not built yet: the trim bench at three corners and the model's drift figure.
+   * - 20
+     - The controller must keep running to see ``pd`` fall, and d_cosim draws nothing in a transient. At about 0.041 pJ of clock energy a flip-flop a cycle in the kit's typical Liberty, 30 flip-flops at 7 MHz draw about 10 uW, ten times the idle target, and no bench sees it.
+     - Target unmeasurable
+     - The controller gates its own clock in power-down with the kit's clock-gating cell, leaving only the synchroniser of ``pd`` clocked. The idle power is the core's current from a transient plus the controller's power from the flow at power-down activity.
+     - Not built yet: an idle bench (transient) and the flow's power report at power-down activity.
+   * - 21
+     - The drawn comparator cannot be judged by its offset sigma. The extracted netlist is flat and renamed, so every device draws new numbers at the same seed, and a 30-sample sigma has a standard error of about 13 %: a layout that changes nothing exceeds 1.0 mV about four times in ten, and a poor one can pass.
+     - Untestable
+     - The layout is judged by the nominal offset of the extracted comparator, which only a symmetric layout keeps near zero. The spread stays held by the ``offset`` row and by the converter's offset from the model.
+     - Project row ``offset_nominal`` of ``signoff/comparator.toml``, within 0.1 mV either way at every corner on the extracted comparator: +0.015, +0.021 and -0.009 mV at tt, ss_cold and ff_hot. The planted layout fault, the ground shield beside the latch's ``outn`` riser placed one pitch too far out, moves it to 0.21 to 0.41 mV, and the row catches it (``signoff run signoff/comparator.toml``). The spread is the ``offset`` row of ``signoff/adc.toml`` on the same extracted cells.
+   * - 22
+     - One seed draws its mismatch in the netlist's order, so ``offset`` (the comparator after two stand-in arrays), the model's block runs and ``convert`` (the comparator after both sides, the top switches and the buffers) draw different numbers for the same device. Sample 3's comparator offset at tt is -1.61 mV in ``offset`` and +1.36 mV once the comparator comes first. On inputs near transitions the model and the transistors differed by up to 2 LSB at tt over four samples.
+     - Wrong claim if made
+     - The model's samples are an ensemble of independent draws, and the README and the datasheet claim no sample-by-sample agreement. The ``model_agreement`` row compares the nominal model with the nominal transistors, and the mismatch rows stay statistical.
+     - A note in the design notes; the README and the datasheet

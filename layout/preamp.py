@@ -1,16 +1,4 @@
-"""The comparator's preamplifier: lvt PMOS pair in a two-row cross quad, poly loads, tail.
-
-Symmetry: the pair and the loads are mirrored about y = 0 with inp/inn and outp/outn
-exchanged. Row 1 (y > 0) holds xmp on its left half and xmn on its right, row 2 the reverse,
-and every finger is its own island with its source on the left, so all currents run one way
-and the mirror keeps their direction. The drains meet in the channel between the rows: row 1
-on track T1, row 2 on T2, each split at the centre, where one crossover (the only place the
-mirror cannot hold) joins row 1's left half to row 2's right half and back, with equal lengths.
-Both outputs leave to the right on T1 and T2 into the loads, whose segments are horizontal
-rows in the order D Lp Ln Ln Lp | Ln Lp Lp Ln D (top to bottom), common centroid.
-The fingers' strips are li with met1 only at their channel end, which keeps the wiring on
-outp and outn near 46 fF. FINGER_W sets each device's finger width (18 fingers a device).
-"""
+"""The comparator's preamplifier: lvt PMOS pair in a two-row cross quad, poly loads, tail."""
 
 import argparse
 import os
@@ -27,7 +15,6 @@ FINGERS = 18
 L_PAIR = 1.5
 ISLAND = 0.29 + L_PAIR + 0.29  # source strip, gate, drain strip
 PITCH = ISLAND + 0.32  # 0.32 of field between islands (difftap.3: 0.27)
-LI_FINGERS = True  # S/D strips in li with met1 only at their channel end: less wiring capacitance
 GATE = {"xmp": "inp", "xmn": "inn"}
 DRAIN = {"xmp": "outn", "xmn": "outp"}
 
@@ -70,6 +57,8 @@ class Preamp:
         return "xmp" if left == (row > 0) else "xmn"
 
     def pair(self):
+        # The cell is mirrored about y = 0 with inp/inn and outp/outn exchanged, and every
+        # finger is its own island with its source on the left, so all currents run one way.
         d, n = self.d, FINGERS + 2
         self.x_end = (n - 1) * PITCH + ISLAND
         outer = ROW_Y + self.wmax
@@ -83,9 +72,10 @@ class Preamp:
                 y = ROW_Y if s > 0 else -ROW_Y - w
                 g = GATE[dev] if dev else "tail"
                 o = DRAIN[dev] if dev else "tail"
+                # S/D strips in li, met1 only at the channel end: 46 fF on each output, not 80
                 row = fet_row(d, x, y, "pfet_01v8_lvt", w, L_PAIR, ["tail", g, o],
                               "top" if s > 0 else "bottom", wells=False,
-                              straps=("bottom" if s > 0 else "top") if LI_FINGERS and dev else True)
+                              straps=("bottom" if s > 0 else "top") if dev else True)
                 (_, src), (_, drn) = row.strips
                 _, pad = row.gates[0]
                 edge = y + w if s > 0 else y  # the row's outer diffusion edge
@@ -129,7 +119,8 @@ class Preamp:
         return s * (ROW_Y + self.wmax + (BUS[0] if near else BUS[1]) + TRACK / 2)
 
     def pair_tracks(self):
-        # the crossover sits between the drains of the two centre islands
+        # Row 1's left half must reach row 2's right half, the one place where the mirror
+        # cannot hold: a crossover between the two centre islands' drains, equal in length.
         d, h = self.d, TRACK / 2
         c = (FINGERS // 2 + 0.5) * PITCH + ISLAND - 0.145
         first = PITCH + ISLAND - 0.145 - 0.13  # island 1's drain via
@@ -276,10 +267,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     args = parser.parse_args()
-    d = Preamp().draw()
-    d.save(args.gds)
-    box = d.cell.dbbox()
-    print(f"preamp: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    Preamp().draw().save(args.gds)
 
 
 if __name__ == "__main__":

@@ -118,10 +118,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     args = parser.parse_args()
-    d = PreampBias().draw()
-    d.save(args.gds)
-    box = d.cell.dbbox()
-    print(f"preamp_bias: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    PreampBias().draw().save(args.gds)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,4 @@
-"""Shapes the two drawn comparator cells share (klayout.db, sky130, um).
-
-Only what preamp.py and strongarm.py need: a row of MOS fingers (nfet_01v8, pfet_01v8,
-pfet_01v8_lvt), a res_high_po segment 1.41 um wide, a tap ring or strip, and the cuts and via
-stacks that join them. Every rule figure is the kit's (KLayout deck and Magic's full rules).
-"""
+"""Shapes that the drawn comparator cells share (klayout.db, sky130, um)."""
 
 import math
 
@@ -122,6 +117,8 @@ class Drawing:
 
     def save(self, path):
         self.layout.write(path)
+        box = self.cell.dbbox()
+        print(f"{self.cell.name}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
 
 
 def fet_row(d, x, y, device, w, l, nets, gate_side="top", wells=True, straps=True, gate_met1=True,

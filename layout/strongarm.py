@@ -318,7 +318,7 @@ class Strongarm:
 
 
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     args = parser.parse_args()
     cell = Strongarm()
