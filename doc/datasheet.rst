@@ -19,16 +19,16 @@ alnus-sar carries the 8-bit asynchronous SAR of Harpe et al., "A 12fJ/Conversion
      - Figure
    * - 10 bits instead of 8
      - Telemetry accuracy: one LSB is about 0.1 % of full scale.
-     - The model reaches 60.47 dB SNDR (ENOB 9.75) at the worst of 10 mismatch samples and three corners, on a full-scale 239.87 kHz tone.
+     - The model reaches 61.10 dB SNDR (ENOB 9.86) at the worst of 10 mismatch samples and three corners, on a full-scale 239.87 kHz tone.
    * - cap_mim_m3_1 units of 2.0 x 2.0 um (9.2 fF, 9.5 pF a side) instead of 0.5 fF fringe units
      - The unit is sized from the MIM mismatch that the kit's continuous models draw (0.47 % over the square root of the area in um2), so that the worst bit-weight error stays near a third of an LSB.
      - Worst bit-weight error of the drawn and extracted array is 0.192 LSB in 20 samples for one side driven from ideal sources, and 0.140 LSB through the plate drivers, against 0.35 LSB.
    * - A synchronous 7 MHz clock, 14 clocks a conversion, instead of asynchronous timing
      - A host chip's clock is at hand, and fixed half-clock windows make settling and decision time rows that a bench can hold at every corner.
-     - The MSB step settles to 0.042 LSB or less at the top plate in half a clock (limit 0.25 LSB); a 1.2 mV decision takes at most 1.11 ns of the 71 ns half clock.
+     - The MSB step settles to 0.041 LSB or less at the top plate in half a clock (limit 0.25 LSB); a 1.2 mV decision takes at most 2.08 ns of the 71 ns half clock on the drawn comparator.
    * - A preamplifier ahead of the StrongARM latch
      - It divides the latch's offset by its gain (6.8 to 7.5) and keeps the latch's kickback off the array.
-     - Comparator offset sigma 0.96 to 0.99 mV in 30 samples at the three corners, against 2.5 mV. The converter's offset at its input is 0.92 to 1.06 mV sigma.
+     - Comparator offset sigma 0.94 to 1.10 mV in 30 samples at the three corners on the drawn comparator, against 2.5 mV, and its nominal offset within 0.021 mV. The model's converter offset at its input is 0.71 to 0.87 mV sigma over 10 samples.
 
 Ports
 -----
@@ -131,7 +131,9 @@ The top plates track for 3.5 clocks (500 ns) and the bottom plates for 4. The fi
 Results
 -------
 
-The table below is every row of ``signoff/adc.toml`` from the ``signoff run`` that ``.ci/run`` made on a clean clone of this design, at its fixed seeds; ``scripts/results_table.py`` generated it from that run's ``spec/values.csv``. Mismatch rows give the worst sample at each corner, or the sigma where the row says so. The capacitor array is the drawn layout, extracted with capacitance only, and the other analog blocks are schematics with estimated wire loads, so the tool calls the transistor rows "met on the schematic". The model's rows are simulated on the real-number model with its parameters from the same run's block simulations, and the controller's rows ("configured") come from Icarus and the OpenROAD flow. The drawn array's own configuration, ``signoff/cdac.toml``, passes DRC in both decks and LVS, and its ``weights`` row gives 0.173, 0.157 and 0.192 LSB at tt, ss_cold and ff_hot.
+The table below is every row of ``signoff/adc.toml`` from the ``signoff run`` that ``.ci/run`` made on a clean clone of this design, at its fixed seeds; ``scripts/results_table.py`` generated it from that run's ``spec/values.csv``. Mismatch rows give the worst sample at each corner, or the sigma where the row says so. The capacitor array and the comparator (``preamp_bias``, ``preamp`` and ``strongarm``) are drawn layouts, extracted with capacitance only. The sample gates, plate drivers, top switches and kit buffers are schematics with estimated wire loads, so the tool calls the transistor rows "met on the schematic". The model's rows are simulated on the real-number model with its parameters from the same run's block simulations; those draw their mismatch in their own netlist order, so the model's samples are an ensemble of independent draws, not the chips that the transistor benches simulate at the same seeds. The controller's rows ("configured") come from Icarus and the OpenROAD flow.
+
+The drawn array's own configuration, ``signoff/cdac.toml``, passes DRC in both decks and LVS, and its ``weights`` row gives 0.173, 0.157 and 0.192 LSB at tt, ss_cold and ff_hot. The drawn comparator's, ``signoff/comparator.toml``, passes DRC in both decks and LVS on its three cells, its ``decision`` row gives 1.57, 2.09 and 1.27 ns, and its ``offset_nominal`` row, the comparator's offset with no mismatch, gives +0.015, +0.021 and -0.009 mV against 0.1 mV either way. That nominal offset judges the layout's symmetry; the spread is the ``offset`` row.
 
 .. include:: results_table.rst
 
@@ -149,39 +151,43 @@ Each figure below comes from the same run. The model's figures are the worst of 
      - ss_cold
      - ff_hot
    * - Converter offset at its input, sigma (model, 10 samples)
-     - 0.92 mV
-     - 0.93 mV
-     - 1.06 mV
-   * - Comparator offset, sigma (transistors, 30 samples)
-     - 0.96 mV
+     - 0.76 mV
+     - 0.71 mV
+     - 0.87 mV
+   * - Comparator offset, sigma (transistors, 30 samples, drawn comparator)
      - 0.98 mV
-     - 0.99 mV
+     - 0.94 mV
+     - 1.10 mV
+   * - Comparator offset with no mismatch (transistors, drawn comparator)
+     - +0.015 mV
+     - +0.021 mV
+     - -0.009 mV
    * - SNDR, full-scale 239.87 kHz tone (model)
-     - 60.69 dB
-     - 60.71 dB
-     - 60.47 dB
+     - 61.32 dB
+     - 61.39 dB
+     - 61.10 dB
    * - ENOB (model)
-     - 9.79
-     - 9.79
-     - 9.75
+     - 9.89
+     - 9.90
+     - 9.86
    * - Largest spur (model)
-     - -77.1 dBc
-     - -77.9 dBc
-     - -76.8 dBc
+     - -80.0 dBc
+     - -80.3 dBc
+     - -79.9 dBc
    * - DNL, worst (model, endpoint line)
      - 0.25 LSB
-     - 0.25 LSB
+     - 0.19 LSB
      - 0.31 LSB
    * - INL, worst (model, endpoint line)
-     - 0.23 LSB
-     - 0.22 LSB
-     - 0.28 LSB
+     - 0.26 LSB
+     - 0.19 LSB
+     - 0.29 LSB
    * - Comparator noise, input-referred, estimated from .noise (transistors)
-     - 0.070 mV
-     - 0.059 mV
-     - 0.084 mV
+     - 0.060 mV
+     - 0.051 mV
+     - 0.072 mV
 
-The converter's offset is the comparator's over the share of the residue that reaches it (0.87 to 0.93, ``alpha``), with the top switches' injection mismatch, which is under 6 uV. Ten samples give only a rough sigma; the comparator's 30 samples over the model's gain give about 1.08, 1.07 and 1.15 mV. The DNL and INL come from a ramp with 16 steps an LSB, so they are read in steps of 1/16 LSB. ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator's noise is an estimate from ``.noise``, and the model adds it, with the array's kT/C noise, as seeded Gaussian noise.
+The converter's offset is the comparator's over the share of the residue that reaches it (0.85 to 0.92, ``alpha``), with the top switches' injection mismatch, which is under 6 uV. Ten samples give only a rough sigma. The comparator's 30 samples over alpha give about 1.10, 1.03 and 1.29 mV, over the plan's 1.2 mV target at ff_hot, while the model's 10 samples give 0.87 mV there; neither set is precise enough to show a change from the schematic comparator's 0.96 to 0.99 mV, and the foreground trim planned next is meant to remove it. The DNL and INL come from a ramp with 16 steps an LSB, so they are read in steps of 1/16 LSB. ngspice has no periodic noise analysis and its devices are silent in a transient, so the comparator's noise is an estimate from ``.noise``, and the model adds it, with the array's kT/C noise, as seeded Gaussian noise.
 
 The eight DC codes of ``convert`` are exact at every corner on transistors, and the model gives the same eight codes (``model_agreement``).
 
@@ -198,22 +204,22 @@ Power at tt, 1.8 V and 27 C, converting at 500 kS/s:
      - Power
      - Run
    * - VDD (preamplifier and its bias, latch, plate drivers' predrivers, sample-gate and kit buffers)
-     - 106.6 uW
+     - 105.8 uW
      - ``convert`` at tt, transistors
    * - VREF
      - 13.2 uW
      - ``convert`` at tt, transistors
    * - VCM
-     - 0.0003 uW
+     - 0.0002 uW
      - ``convert`` at tt, transistors
    * - Controller
      - 17.5 uW
      - ``flow``, the flow's power report at the typical corner with OpenSTA's default activity
    * - Total
-     - 137.3 uW
+     - 136.5 uW
      -
 
-``power`` (119.8 uW against 500 uW) counts VDD, VREF and VCM; the controller is not in it, because d_cosim draws no current. With the worst ENOB at tt (9.79) the figure of merit P / (fs 2^ENOB) is 310 fJ per conversion step, against 12 fJ for the 8-bit source design at 1 V in 90 nm. Most of the difference is the preamplifier, whose 53 uA (about 95 uW) buys the low offset that the telemetry needs.
+``power`` (119.0 uW against 500 uW) counts VDD, VREF and VCM; the controller is not in it, because d_cosim draws no current. With the worst ENOB at tt (9.89) the figure of merit P / (fs 2^ENOB) is 288 fJ per conversion step, against 12 fJ for the 8-bit source design at 1 V in 90 nm. Most of the difference is the preamplifier, whose 52 uA (about 93 uW) buys the low offset that the telemetry needs.
 
 Area
 ----

@@ -83,8 +83,11 @@ Straps that stopped short of the diffusion
 Decision time with the drawn latch
    ``decide`` rose from 0.90, 1.11 and 0.76 ns on the schematic to 1.57, 2.09 and 1.27 ns at tt, ss_cold and ff_hot (``signoff run signoff/comparator.toml``), against 30 ns. Most of it is the wiring on the latch's ``xp`` and ``xn``. Shortening the input pair's met1 drain straps to their channel end took ``xp`` from 21.2 to 15.6 fF, and the two nodes now differ by under 0.01 fF. The preamplifier's recovery is inside this figure, because the 1.2 mV input follows a full-scale opposite one.
 
+Margin that the layout took
+   With every cell of the comparator drawn (``signoff run signoff/adc.toml``), the comparator's offset sigma over 30 samples is 0.983, 0.944 and 1.098 mV at tt, ss_cold and ff_hot against 0.964, 0.983 and 0.988 mV on the schematic. The extracted devices draw new numbers, about 13 % is the standard error of such a sigma, and the fingers keep each device's gate area, so this is not read as a change in the spread. ``alpha`` fell by about 1 % (0.891, 0.919 and 0.854) with the wiring on the pair's gates, so the comparator's sigma over alpha is 1.10, 1.03 and 1.29 mV at the converter's input, over the 1.2 mV target at ff_hot; the model's own 10 samples give 0.76, 0.71 and 0.87 mV. ``settle`` moved from 0.0015 to 0.0027 LSB at tt and stays at 0.041 LSB at ss_cold against 0.25 LSB, and ``decide`` is in the entry above. No row lost its margin, and the offset target is left to the trim.
+
 Load noise share no longer printed
-   ``noise`` printed the loads' share of the comparator's noise, read from the resistors' instance names. The extracted preamplifier is flat and renamed by Magic, so those names are gone, and the bench now prints only the total. A run of the same deck with every device's total kept (``noise`` at tt on the extracted comparator, run by hand in ngspice) showed each of the eight load segments at about 59 uV rms at the output, about 0.022 mV at the input in all, so the poly resistors do make noise in ``.noise``. The total fell from 0.070 to 0.059 mV at tt, mostly because the outputs' 46 fF of wiring narrows the noise bandwidth.
+   ``noise`` printed the loads' share of the comparator's noise, read from the resistors' instance names. The extracted preamplifier is flat and renamed by Magic, so those names are gone, and the bench now prints only the total. A run of the same deck with every device's total kept (``noise`` at tt on the extracted comparator, run by hand in ngspice) showed each of the eight load segments at about 59 uV rms at the output, about 0.022 mV at the input in all, so the poly resistors do make noise in ``.noise``. The total fell from 0.070 to 0.060 mV at tt (``signoff run signoff/adc.toml``), mostly because the outputs' 46 fF of wiring narrows the noise bandwidth.
 
 Controller
 ----------
