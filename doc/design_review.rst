@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case worked through the plan. The table keeps the case, its severity, the fix and the bench that now covers it. Bench names are those of ``signoff/adc.toml``; figures come from the runs that the README lists, on the schematic for the first two reviews and on the extracted array for the review of the first cut.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below came with a failing case worked through the plan. The table keeps the case, its severity, the fix and the bench that now covers it. Bench names are those of ``signoff/adc.toml``; figures come from the runs that the README lists, on the schematic for the first two reviews, on the extracted array for the review of the first cut, and on the extracted array and comparator for the last review.
 
 First review
 ------------
