@@ -58,6 +58,8 @@ Figures come from `signoff run signoff/adc.toml`, `signoff run signoff/cdac.toml
 
 ## Drawn cells
 
+Areas are the LVS figures and wiring the extraction's total capacitance of each cell, with the nets named, from `signoff run signoff/comparator.toml` in `.ci/run` (the array's also from `signoff/cdac.toml`).
+
 | Cell | Script | Area (LVS) | Size | Wiring (extraction) |
 |---|---|---|---|---|
 | `cdac`, one side's array | `layout/cdac.py` | 15,800 um2 | 120.3 x 131.3 um | 2,250 fF, 0.000 um2 of any bit line under top-plate metal |
