@@ -58,7 +58,7 @@ Figures come from `signoff run signoff/adc.toml`, `signoff run signoff/cdac.toml
 
 ## Drawn cells
 
-Areas are the LVS figures and wiring the extraction's total capacitance of each cell, with the nets named, from `signoff run signoff/comparator.toml` in `.ci/run` (the array's also from `signoff/cdac.toml`).
+Areas are the LVS figures and wiring the extraction's total capacitance of each cell, from `signoff run signoff/comparator.toml` in `.ci/run` (the array's also from `signoff/cdac.toml`); the named nets' wiring was read from the same extracted netlists that `signoff extract` writes.
 
 | Cell | Script | Area (LVS) | Size | Wiring (extraction) |
 |---|---|---|---|---|
