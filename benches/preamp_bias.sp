@@ -20,10 +20,11 @@ xarray_n inn 0 0 0 0 0 0 0 0 0 0 0 cdac
 
 xbias bias vdd_pre 0 preamp_bias
 xpre inp inn outp outn bias vdd_pre 0 preamp
+* wire estimate
+cwb bias 0 5f
 
 * Next stage
 * wire estimates
-cwb bias 0 5f
 cwp outp 0 10f
 cwn outn 0 10f
 xlatch outp outn strobe comp vdd 0 strongarm

@@ -202,7 +202,7 @@ class Preamp:
         heads = {}
         for k, net in LOAD_ROWS.items():
             y = (abs(k) - 0.5) * RES_PITCH * (1 if k > 0 else -1)
-            heads[k] = res_segment(d, xr, y, SEGMENT, horizontal=True, marks=False)
+            heads[k] = res_segment(d, xr, y, SEGMENT)
         ext = half + 2.08
         top = (max(LOAD_ROWS) - 0.5) * RES_PITCH + 0.705
         res_marks(d, db.DBox(xr - ext, -top, xr + ext, top))

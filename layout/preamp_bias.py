@@ -40,7 +40,7 @@ class PreampBias:
         d = self.d
         ext = SEGMENT / 2 + 2.08
         rows = SEGMENTS + 2
-        heads = [res_segment(d, 0, -r * RES_PITCH, SEGMENT, horizontal=True, marks=False)
+        heads = [res_segment(d, 0, -r * RES_PITCH, SEGMENT)
                  for r in range(rows)]
         poly = db.DBox(-ext, -(rows - 1) * RES_PITCH - 0.705, ext, 0.705)
         res_marks(d, poly)

@@ -31,6 +31,7 @@ ENDCAP = 0.15  # poly past diffusion on a side without a contact (poly.8: 0.13)
 PAD = (0.155, 0.525)  # gate contact poly from the diffusion edge (poly.4 to diff: 0.075)
 PAD_CUT = (0.255, 0.425)  # its licon, mcon and li, 0.1 inside the poly and the npc
 PAD_MET1 = (0.195, 0.485)  # its met1, 0.06 round the mcon
+STRAP_END = 0.55  # met1 at a strip's end where li carries the rest
 PAD_WIDTH = 0.27  # poly round a gate licon, 0.05 a side
 DEVICES = {  # implant, and whether the row sits in an n-well and under LVTN
     "nfet_01v8": ("nsdm", False, False),
@@ -121,15 +122,15 @@ class Drawing:
         print(f"{self.cell.name}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
 
 
-def fet_row(d, x, y, device, w, l, nets, gate_side="top", wells=True, straps=True, gate_met1=True,
-            strap_len=0.55, sd=SD, strap=0.23, pad_shift=0.0):
+def fet_row(d, x, y, device, w, l, nets, gate_side="top", wells=True, straps=True, sd=SD, strap=0.23,
+            pad_shift=0.0):
     """A row of fingers sharing diffusion, lower left diffusion corner at (x, y), gates vertical.
 
     nets alternates strips and gates: [sd0, g0, sd1, g1, ..., sdn]; a strip whose net is None
     is left bare. gate_side is "top", "bottom" or None (no contact), or a list of those, one a
     gate. Adjacent gates of one net contacted on one side share a poly bar. With wells=False the
     caller draws the implant, n-well and LVTN over several rows (cover()). straps: True puts a
-    met1 strap over each whole S/D strip, False none, "top" or "bottom" only strap_len of met1
+    met1 strap over each whole S/D strip, False none, "top" or "bottom" only STRAP_END of met1
     at that end (li carries the rest), or a list of those, one a strip. sd is the strips' width,
     strap the met1 straps' (0.26 holds a via1), pad_shift moves the gate contacts further off
     the diffusion. Returns a Row.
@@ -166,9 +167,9 @@ def fet_row(d, x, y, device, w, l, nets, gate_side="top", wells=True, straps=Tru
         if end:
             a, b = max(ly1, y + 0.02), min(ly2, top - 0.02)
             if end == "top":  # met1 only over the strip's end, less wiring capacitance
-                a = max(a, b - strap_len)
+                a = max(a, b - STRAP_END)
             elif end == "bottom":
-                b = min(b, a + strap_len)
+                b = min(b, a + STRAP_END)
             ms = _line(a, b, 0.17, 0.19)
             for cy in ms:
                 d.box("mcon", cx - 0.085, cy, cx + 0.085, cy + 0.17)
@@ -226,11 +227,10 @@ def fet_row(d, x, y, device, w, l, nets, gate_side="top", wells=True, straps=Tru
             contact = d.box("li", centres[0] - 0.085, cy1 - 0.08, centres[-1] + 0.085, cy2 + 0.08)
         else:
             contact = d.box("li", centres[0] - 0.175, cy1, centres[-1] + 0.175, cy2)
-        if gate_met1:
-            for c in centres:
-                d.box("mcon", c - 0.085, cy1, c + 0.085, cy2)
-            m1, m2 = at(*pad_met1)
-            contact = d.box("met1", centres[0] - 0.145, m1, centres[-1] + 0.145, m2)
+        for c in centres:
+            d.box("mcon", c - 0.085, cy1, c + 0.085, cy2)
+        m1, m2 = at(*pad_met1)
+        contact = d.box("met1", centres[0] - 0.145, m1, centres[-1] + 0.145, m2)
         row.gates.append((net, contact))
     row.box = db.DBox(x - 0.1, lo, x + n * pitch + sd + 0.1, hi)
     if wells:
@@ -258,59 +258,56 @@ def _line(a, b, size, space):
     return [round(s + i * (size + space), 4) for i in range(n)]
 
 
-def tap_ring(d, box, kind, width=0.29, met1=True):
+def tap_ring(d, box, kind, width=0.29):
     """A tap ring whose inner edge is box: "n" (in n-well, nsdm) or "p" (psdm).
 
     Licons all round, li over it, and mcons and a met1 ring over that. For "n" the n-well covers
-    box and the ring with 0.18 to spare. Returns (outer box, [met1 or li side boxes]).
+    box and the ring with 0.18 to spare. Returns (outer box, [met1 side boxes]).
     """
     x1, y1, x2, y2 = box.left - width, box.bottom - width, box.right + width, box.top + width
     # cuts on the straight part only, so a cut has the whole ring width beside it (licon.7, li.5)
     sides = [((x1, y1, x2, box.bottom), width + 0.08), ((x1, box.top, x2, y2), width + 0.08),
              ((x1, box.bottom, box.left, box.top), 0.08), ((box.right, box.bottom, x2, box.top), 0.08)]
-    drawn = [tap_strip(d, db.DBox(*side), kind, met1, inset) for side, inset in sides]
+    drawn = [tap_strip(d, db.DBox(*side), kind, inset) for side, inset in sides]
     outer = db.DBox(x1, y1, x2, y2)
     if kind == "n":
         d.box("nwell", x1 - WELL, y1 - WELL, x2 + WELL, y2 + WELL)
     return outer, drawn
 
 
-def tap_strip(d, box, kind, met1=True, inset=0.12):
+def tap_strip(d, box, kind, inset=0.12):
     """A straight tap over box, "n" (nsdm) or "p" (psdm): licons along it, li, and mcons and met1
-    over that; the cuts keep inset from its ends (licon.7). Returns its met1 (li if met1=False)."""
+    over that; the cuts keep inset from its ends (licon.7). Returns its met1."""
     d.box("tap", box.left, box.bottom, box.right, box.top)
-    drawn = d.box("li", box.left, box.bottom, box.right, box.top)
-    if met1:
-        drawn = d.box("met1", box.left, box.bottom, box.right, box.top)
+    d.box("li", box.left, box.bottom, box.right, box.top)
+    drawn = d.box("met1", box.left, box.bottom, box.right, box.top)
     along = box.width() >= box.height()
     if along:
         cuts = db.DBox(box.left + inset, box.bottom, box.right - inset, box.top)
     else:
         cuts = db.DBox(box.left, box.bottom + inset, box.right, box.top - inset)
-    for cut, space in (("licon", 0.17), ("mcon", 0.19)) if met1 else (("licon", 0.17),):
+    for cut, space in (("licon", 0.17), ("mcon", 0.19)):
         d.cuts(cut, cuts, 0.17, space, 0.0 if along else 0.06, 0.06 if along else 0.0)
     implant = "nsdm" if kind == "n" else "psdm"
     d.box(implant, box.left - IMPLANT, box.bottom - IMPLANT, box.right + IMPLANT, box.top + IMPLANT)
     return drawn
 
 
-def res_segment(d, x, y, length, horizontal=True, marks=True):
-    """A res_high_po segment 1.41 um wide, body length `length`, its body's centre at (x, y).
+def res_segment(d, x, y, length):
+    """A horizontal res_high_po segment 1.41 um wide, body length `length`, centred at (x, y).
 
-    Its heads are the kit generator's: two 0.19 x 2.0 licons, li, mcons and met1. With
-    marks=False the caller draws rpm, npc and psdm over the whole group (res_marks()).
-    Returns the two heads' met1 boxes (left then right, or bottom then top).
+    Its heads are the kit generator's: two 0.19 x 2.0 licons, li, mcons and met1. The caller
+    draws rpm, npc and psdm over the whole group (res_marks()). Returns the two heads' met1
+    boxes, left then right.
     """
     half = length / 2
     far = half + RES_HEAD
 
     def put(layer, a1, b1, a2, b2):  # a across the body, b along it
-        if horizontal:
-            return d.box(layer, x + b1, y + a1, x + b2, y + a2)
-        return d.box(layer, x + a1, y + b1, x + a2, y + b2)
+        return d.box(layer, x + b1, y + a1, x + b2, y + a2)
 
     w = RES_W / 2
-    poly = put("poly", -w, -far, w, far)
+    put("poly", -w, -far, w, far)
     put("polyres", -w, -half, w, half)
     heads = []
     for s in (-1, 1):
@@ -319,8 +316,6 @@ def res_segment(d, x, y, length, horizontal=True, marks=True):
         li = put("li", -w, s * (half - 0.08), w, s * far)
         heads.append(put("met1", -0.655, s * (half - 0.055), 0.655, s * (half + 2.05)))
         d.cuts("mcon", li, 0.17, 0.19, 0.06)
-    if marks:
-        res_marks(d, poly)
     return heads
 
 
