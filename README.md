@@ -155,7 +155,7 @@ A host that switches its multiplexer on `valid` instead leaves the next conversi
 | `signoff run signoff/adc.toml` | every bench at every corner on the extracted array and comparator, with the planted faults, about 15 minutes on 8 cores inside `.ci/run` (443 s for its benches, 446 s for its three faults) |
 | `signoff run signoff/cdac.toml` | DRC, LVS, extraction and `weights` of the drawn array, about 15 s (Magic extracts the 1024 units in about 1 s) |
 | `signoff run signoff/comparator.toml` | DRC, LVS and extraction of the comparator's cells and the array, `decide` and the nominal offset at every corner, and the layout fault, about 40 s |
-| `.ci/run` | installs what it uses, then `make test`, `make gds` and `signoff run` on each configuration, and prints its elapsed and CPU time; 944 s in all on 8 cores, and 71.4 minutes of user CPU time, in the clean-clone run of this design, under the 100 minutes that a 2-core machine can give CI |
+| `.ci/run` | installs what it uses, then `make test`, `make gds` and `signoff run` on each configuration, and prints its elapsed and CPU time; 944 and 1219 s in all on 8 cores, and 71.4 and 92.2 minutes of user CPU time, in two clean-clone runs of this design with identical figures, under the 100 minutes that a 2-core machine can give CI |
 
 ## Files
 
