@@ -26,19 +26,22 @@ test: cosim
 # Drawn cells (klayout.db)
 .PHONY: gds
 
-gds: build/gds/cdac.gds build/gds/preamp_bias.gds build/gds/preamp.gds build/gds/strongarm.gds
+gds: build/gds/cdac.gds build/gds/preamp_bias.gds build/gds/preamp.gds build/gds/strongarm.gds build/gds/offset_trim.gds
 
 build/gds/cdac.gds: layout/cdac.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/cdac.py $@
 
-build/gds/preamp_bias.gds build/gds/preamp.gds build/gds/strongarm.gds: build/gds/%.gds: layout/%.py layout/shapes.py
+build/gds/preamp_bias.gds build/gds/preamp.gds build/gds/strongarm.gds build/gds/offset_trim.gds: build/gds/%.gds: layout/%.py layout/shapes.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/$*.py $@
 
-# Typed-out capacitor array
+# Typed-out capacitor array and offset trim
 spice/cdac.spice: scripts/gen_cdac.py
 	$(PYTHON) scripts/gen_cdac.py $@
+
+spice/offset_trim.spice: scripts/gen_offset_trim.py
+	$(PYTHON) scripts/gen_offset_trim.py $@
 
 COSIM_DIR := build/cosim
 COSIM_LIBRARY := $(COSIM_DIR)/sar_ctrl_cosim.so
@@ -88,6 +91,13 @@ crossings: cosim gds
 	  -j $(JOBS) --out build/crossings/passives-nominal || status=1; \
 	exit $$status
 
+# Whole-converter calibrations with still inputs and with a full-scale tone, at every corner,
+# outside CI (about 12 CPU minutes a corner); results in doc/trim_tone.rst
+.PHONY: trim-tone
+
+trim-tone: cosim gds
+	$(SIGNOFF) sim signoff/long/trim_tone.toml trim_tone --corner tt,ss_cold,ff_hot -j 3 --out build/trim_tone
+
 # Controller: self-checking bench and reset test in Icarus, and the stock OpenROAD flow
 .PHONY: logic flow
 
@@ -111,7 +121,7 @@ datasheet:
 	$(PYTHON) scripts/render_cdac_map.py doc/cdac_map.png
 
 # Pictures of the drawn cells, from their GDS
-DRAWN := cdac preamp_bias preamp strongarm
+DRAWN := cdac preamp_bias preamp strongarm offset_trim
 .PHONY: pictures
 
 pictures: gds

@@ -25,7 +25,8 @@ xarray_p top_p msb_p 0 0 0 0 0 0 0 0 0 0 cdac
 xarray_n top_n msb_n 0 0 0 0 0 0 0 0 0 0 cdac
 rhold_p top_p vcm 10G
 rhold_n top_n vcm 10G
-xcomp top_n top_p strobe comp vdd 0 comparator
+* trim at its middle code, 128
+xcomp top_n top_p strobe comp vdd 0 0 0 0 0 0 0 vdd 0 comparator
 cwcomp comp 0 5f
 xload comp 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
 

@@ -42,12 +42,16 @@ vinn inn_source 0 pwl(0 {vcm-d1/2} {s1} {vcm-d1/2} {s1+edge} {vcm-d2/2} {s2} {vc
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-* controller through d_cosim
-xcontrol clk rst_n comp track_top track dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid sampled vdd vss controller
+* controller through d_cosim, never calibrating
+vcal cal_source 0 0
+rcal cal_source cal 50
+xcontrol clk rst_n comp cal track_top track dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ strobe data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid sampled calibrated
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss controller
 
 * converter
-xadc vdd vss vref vcm inp inn track_top track dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe comp sar_analog
+xadc vdd vss vref vcm inp inn track_top track dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 strobe comp
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 sar_analog
 
 .csparam tstop={tstop}
 .csparam delay={delay}

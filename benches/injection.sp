@@ -35,7 +35,8 @@ xarray_p top_p msb_p inp inp inp inp inp inp inp inp inp inp cdac
 xarray_n top_n msb_n inn inn inn inn inn inn inn inn inn inn cdac
 xtop_p top_p vcm track_top vss top_switch
 xtop_n top_n vcm track_top vss top_switch
-xcomp top_n top_p strobe comp vdd vss comparator
+* trim at its middle code, 128
+xcomp top_n top_p strobe comp vdd vss vss vss vss vss vss vss vdd vss comparator
 cwcomp comp vss 5f
 xload comp vss vss vdd vdd load_out sky130_fd_sc_hd__buf_2
 

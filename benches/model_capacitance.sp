@@ -48,7 +48,8 @@ xarray_p top_p p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt cdac
 xarray_n top_n n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 nt cdac
 xtop_p top_p vcm track_top vss top_switch
 xtop_n top_n vcm track_top vss top_switch
-xcomp top_n top_p strobe comp vdd vss comparator
+* trim at its middle code, 128
+xcomp top_n top_p strobe comp vdd vss vss vss vss vss vss vss vdd vss comparator
 cwcomp comp vss 5f
 xload comp vss vss vdd vdd load_out sky130_fd_sc_hd__buf_2
 

@@ -18,7 +18,8 @@ rn plate_n inn 200
 xarray_p inp 0 0 0 0 0 0 0 0 0 0 0 cdac
 xarray_n inn 0 0 0 0 0 0 0 0 0 0 0 cdac
 
-xcomp inp inn strobe comp vdd 0 comparator
+* trim at its middle code, 128
+xcomp inp inn strobe comp vdd 0 0 0 0 0 0 0 vdd 0 comparator
 
 * Next stage
 cwcomp comp 0 5f

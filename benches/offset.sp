@@ -1,7 +1,7 @@
 comparator input-referred offset by bisection
 .include $ROOT/spice/comparator.spice
 
-.param dv=0
+.csparam middle={vcm}
 
 * Supply and strobe
 * the inputs are settled from the operating point, so the first strobe rises 5 ns in
@@ -11,8 +11,8 @@ rclk clock_source clock 50
 xstrobe clock 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_4
 
 * Top plates
-vp plate_p 0 {vcm + dv/2}
-vn plate_n 0 {vcm - dv/2}
+vp plate_p 0 {vcm}
+vn plate_n 0 {vcm}
 rp plate_p inp 200
 rn plate_n inn 200
 * each side's own array with every plate grounded, so the load follows the unit,
@@ -20,50 +20,60 @@ rn plate_n inn 200
 xarray_p inp 0 0 0 0 0 0 0 0 0 0 0 cdac
 xarray_n inn 0 0 0 0 0 0 0 0 0 0 0 cdac
 
-xcomp inp inn strobe comp vdd 0 comparator
+* trim at its middle code, 128
+xcomp inp inn strobe comp vdd 0 0 0 0 0 0 0 vdd 0 comparator
 
 * Next stage
 cwcomp comp 0 5f
 xload comp 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
 
+.option reltol=1e-4
 .ic v(comp)=0
 .save v(comp) v(vdd)
 
 * One strobe a trial, comp read 14 ns after it rises: within 10 uV of the trip point
 * the drawn latch decides in 4 ns at ss_cold. The bracket's two ends are checked
-* first, so a trip point outside it prints no figure. Steps over 0.02 ns moved the
-* trip point by up to 0.5 mV, and a step that divides the edge times stops the run
-* with a timestep too small, so it is 0.019 ns.
+* first, so a trip point outside it prints no figure. At the default tolerance the trip
+* point follows the time step (0.5 mV at 0.1 ns, 30 to 70 uV at 0.019 ns against 0.005 ns).
+* A relative tolerance of 1e-4 with steps of up to 1 ns lands within the bisection's 6 uV of
+* the 0.005 ns runs, at a fifth of the time of 0.019 ns steps. The inputs move by alter,
+* because alterparam's reset re-reads the kit's models, about 0.65 s a trial.
 .control
 set low = -50m
 set high = 50m
 
-alterparam dv = $low
-reset
-tran 0.01n 20n 0 0.019n
+let plus = middle + $low / 2
+let minus = middle - $low / 2
+alter vp dc = $&plus
+alter vn dc = $&minus
+tran 1n 20n 0 1n
 let last = length(time) - 1
 let low_decided = v(comp)[last] lt v(vdd)[0] / 2
 set low_decided = "$&low_decided"
 
-alterparam dv = $high
-reset
-tran 0.01n 20n 0 0.019n
+let plus = middle + $high / 2
+let minus = middle - $high / 2
+alter vp dc = $&plus
+alter vn dc = $&minus
+tran 1n 20n 0 1n
 let last = length(time) - 1
 let high_decided = v(comp)[last] gt v(vdd)[0] / 2
 set high_decided = "$&high_decided"
 
 if $low_decided and $high_decided
   repeat 14
-    let middle = ($low + $high) / 2
-    set middle = "$&middle"
-    alterparam dv = $middle
-    reset
-    tran 0.01n 20n 0 0.019n
+    let input = ($low + $high) / 2
+    set input = "$&input"
+    let plus = middle + $input / 2
+    let minus = middle - $input / 2
+    alter vp dc = $&plus
+    alter vn dc = $&minus
+    tran 1n 20n 0 1n
     let last = length(time) - 1
     if v(comp)[last] gt v(vdd)[0] / 2
-      set high = "$middle"
+      set high = "$input"
     else
-      set low = "$middle"
+      set low = "$input"
     end
   end
   let offset_mv = ($low + $high) / 2 * 1000

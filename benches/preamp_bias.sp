@@ -20,6 +20,8 @@ xarray_n inn 0 0 0 0 0 0 0 0 0 0 0 cdac
 
 xbias bias vdd_pre 0 preamp_bias
 xpre inp inn outp outn bias vdd_pre 0 preamp
+* trim at its middle code, 128
+xtrim outp outn bias vdd_pre 0 0 0 0 0 0 0 vdd_pre 0 offset_trim
 * wire estimate
 cwb bias 0 5f
 

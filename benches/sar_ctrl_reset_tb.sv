@@ -5,10 +5,12 @@ module sar_ctrl_reset_tb;
 
   localparam real PERIOD = 142.857;
   localparam int COPIES = 8;
-  localparam int OUTPUT_BITS = 25;
-  localparam int STROBE_BIT = 12;
-  localparam int VALID_BIT = 1;
+  localparam int OUTPUT_BITS = 34;
+  localparam int STROBE_BIT = 21;
+  localparam int VALID_BIT = 10;
+  localparam int CALIBRATED_BIT = 8;
   localparam int CONVERSION = 14;
+  localparam logic [7:0] TRIM_MIDDLE = 8'd128;
 
   // Outputs must be known this long after the reset is asserted, and strobe this long after the
   // next rising clock edge: the clock gate's latch holds while the clock is low, so it keeps an
@@ -34,7 +36,8 @@ module sar_ctrl_reset_tb;
     endcase
   endfunction
 
-  // Clock of the second conversion that the second reset cuts
+  // Clock of the second conversion that the second reset cuts, which is also the clock of the
+  // calibration that cal asks for during the first conversion
   function automatic int cut_clock(int index);
     case (index)
       0: return 3;
@@ -54,12 +57,24 @@ module sar_ctrl_reset_tb;
 
   logic clk = 1'b0;
   logic comp = 1'bx;
+  logic cal = 1'bx;
   int   unknowns = 0;
   int   valid_misses = 0;
+  int   trim_misses = 0;
   int   finished = 0;
   int   seed = 7;
 
   always #(PERIOD / 2) clk = ~clk;
+
+  // Host's cal
+  // Unknown until the first release, then low, and high from the fifth clock after it to the end,
+  // so that a calibration follows the first conversion and the second reset cuts it
+  initial begin
+    repeat (6) @(posedge clk);
+    #(0.75 * PERIOD) cal = 1'b0;
+    repeat (5) @(posedge clk);
+    #(0.25 * PERIOD) cal = 1'b1;
+  end
 
   // Comparator
   // A random decision 5 ns after each falling clock edge, from the first release on
@@ -80,24 +95,34 @@ module sar_ctrl_reset_tb;
     int                     edges = 0;
 
     sar_ctrl controller (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .comp     (comp),
-        .track_top(outputs[24]),
-        .track    (outputs[23]),
-        .dac      (outputs[22:13]),
-        .strobe   (outputs[STROBE_BIT]),
-        .data     (outputs[11:2]),
-        .valid    (outputs[VALID_BIT]),
-        .sampled  (outputs[0])
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .comp      (comp),
+        .cal       (cal),
+        .track_top (outputs[33]),
+        .track     (outputs[32]),
+        .dac       (outputs[31:22]),
+        .strobe    (outputs[STROBE_BIT]),
+        .data      (outputs[20:11]),
+        .valid     (outputs[VALID_BIT]),
+        .sampled   (outputs[9]),
+        .calibrated(outputs[CALIBRATED_BIT]),
+        .trim      (outputs[7:0])
     );
 
-    // Reset at a phase, after the clocks given
+    // Reset at a phase, after the clocks given; trim is back to its middle code and calibrated
+    // low with the other outputs
     task automatic assert_reset(int clocks);
       repeat (clocks) @(posedge clk);
       #(phase(i) * PERIOD) rst_n = 1'b0;
       fork
-        #SETTLE must_know |= ~(OUTPUT_BITS'(1) << STROBE_BIT);
+        begin
+          #SETTLE must_know |= ~(OUTPUT_BITS'(1) << STROBE_BIT);
+          if (outputs[7:0] !== TRIM_MIDDLE || outputs[CALIBRATED_BIT] !== 1'b0) begin
+            trim_misses++;
+            $display("copy %0d: trim %b and calibrated %b in reset", i, outputs[7:0], outputs[CALIBRATED_BIT]);
+          end
+        end
         begin
           @(posedge clk);
           #SETTLE must_know = '1;
@@ -145,6 +170,7 @@ module sar_ctrl_reset_tb;
     wait (finished == COPIES);
     $display("reset_unknowns = %0d", unknowns);
     $display("reset_valid_misses = %0d", valid_misses);
+    $display("reset_trim_misses = %0d", trim_misses);
     $finish;
   end
 

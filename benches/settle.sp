@@ -52,7 +52,8 @@ xside_n top_n inn n9 n8 n_high n_high n_high n_high n3 n_high n_high n_high vdd 
 xtop_p top_p vcm track_top vss top_switch
 xtop_n top_n vcm track_top vss top_switch
 * comparator in reset, as between strobes
-xcomp top_n top_p vss comp vdd vss comparator
+* trim at its middle code, 128
+xcomp top_n top_p vss comp vdd vss vss vss vss vss vss vss vdd vss comparator
 
 .save v(top_p) v(top_n) v(vref_source)
 .control

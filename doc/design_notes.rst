@@ -54,6 +54,12 @@ Trip point that followed the time step
 ngspice control-block traps in the offset search
    Inside ``let`` and ``if``, ``<`` and ``>`` are read as redirection, so the search compares with ``lt`` and ``gt``. Vectors made with ``let`` are lost at each new ``tran`` plot, so the bisection keeps its state in ``set`` variables.
 
+Trip point that followed the tolerance
+   ``offset`` searched with a 0.019 ns maximum step and ngspice's default tolerance. Runs of the same sample with other settings showed that the trip point still moved by 30 to 70 uV with the step: sample 3 at tt gave 0.906 mV with a 0.01 ns first step, 0.980 mV with a 1 ns first step and 0.974 mV with 0.005 ns steps. A relative tolerance of 1e-4 with steps of up to 1 ns gave 0.974, -0.284 and 0.607 mV on samples 3, 14 and 10, the 0.005 ns figures within the bisection's 6 uV, at a fifth of the time. ``offset``, ``trim_offset`` and the calibration deck now run that way. Fine breakpoints only around the strobe did not serve: with 1 ns steps elsewhere they left sample 16 at -2.68 mV against -2.57 mV.
+
+Trim unit outside the model's bins
+   The first trim unit, pfet_01v8 of W 0.42 um and L 26 um, stopped ngspice with "could not find a valid modelname", because the kit bins that device only up to L 20 um. At L 20 um the unit then stopped the run at ss_cold with "Fatal: Pclm = -0.00102272 is not positive" in the bin of W 0.42 um and L 8 to 20 um.
+
 Comparator layout
 -----------------
 
@@ -109,6 +115,12 @@ Delay cells at the ports
 
 Random stimulus that never moved
    In Icarus a ``$dist_uniform(seed, ...)`` written inside a task's argument list does not advance its seed, so the first version of the logic bench converted the same "random" input 1000 times. The draw now goes through a variable, and the bench fails when its random inputs don't spread across their span.
+
+Output vector wider than 32 bits in d_cosim
+   With ``cal``, ``calibrated`` and ``trim`` the controller's output vector grew to 34 bits. ngspice's d_cosim reads each output bit through a 32-bit shift, so bits 32 and 33 carried garbage: ``track`` and ``track_top`` came out wrong and every code read 3. The wrapper now has two output vectors of 17 bits. Verilator orders a model's ports by their storage width and then by declaration, so two vectors of one width keep the node order.
+
+A stale library after a failed build
+   The library rule deletes the old library before it runs vlnggen. While the wrapper lagged behind the controller's new ports, ``make cosim`` failed and left no library, so every run through d_cosim stopped until the wrapper was mended. The rule is kept, because a stale library that no longer matches the RTL is worse than none.
 
 Model
 -----

@@ -1,6 +1,7 @@
 """Shapes that the drawn comparator cells share (klayout.db, sky130, um)."""
 
 import math
+import os
 
 import klayout.db as db
 
@@ -47,6 +48,11 @@ RES_W = 1.41
 RES_HEAD = 2.08  # poly past the body: 2.0 um licon slot and 0.08
 RES_SLOTS = ((-0.45, -0.26), (0.26, 0.45))  # 0.19 x 2.0 licons across the head
 RES_RPM, RES_NPC, RES_PSDM = 0.2, 0.095, 0.3  # round the poly
+
+
+# the kit's standard cells, read once
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+_kit = []
 
 
 def snap(v):
@@ -323,3 +329,18 @@ def res_marks(d, box):
     """rpm, npc and psdm over res_high_po poly that fills box."""
     for layer, m in (("rpm", RES_RPM), ("npc", RES_NPC), ("psdm", RES_PSDM)):
         d.box(layer, box.left - m, box.bottom - m, box.right + m, box.top + m)
+
+
+def kit_cell(d, name, x, y):
+    """Places the kit's standard cell `name` with its origin at (x, y), copied once into the layout."""
+    cell = d.layout.cell(name)
+    if cell is None:
+        if not _kit:
+            _kit.append(db.Layout())
+            _kit[0].read(os.path.join(os.environ["PDK_ROOT"], KIT_CELLS))
+        source = _kit[0].cell(name)
+        if source is None:
+            raise ValueError(f"no cell {name} in the kit")
+        cell = d.layout.create_cell(name)
+        cell.copy_tree(source)
+    d.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))

@@ -7,11 +7,14 @@ module sar_adc_model #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       cal,
     input  real        vinp,
     input  real        vinn,
     output logic [9:0] data,
     output logic       valid,
-    output logic       sampled
+    output logic       sampled,
+    output logic       calibrated,
+    output logic [7:0] trim
 );
 
   logic       track_top;
@@ -24,13 +27,16 @@ module sar_adc_model #(
       .clk,
       .rst_n,
       .comp,
+      .cal,
       .track_top,
       .track,
       .dac,
       .strobe,
       .data,
       .valid,
-      .sampled
+      .sampled,
+      .calibrated,
+      .trim
   );
 
   sar_analog_model #(.PARAMETERS(PARAMETERS)) analog (
@@ -40,6 +46,7 @@ module sar_adc_model #(
       .track,
       .dac,
       .strobe,
+      .trim,
       .comp
   );
 

@@ -1,8 +1,9 @@
 // Real-number model of sar_analog
 
-// Each side's top plate holds the charge it had when track_top fell, and its voltage follows
-// from that charge and the bottom plates by a charge balance over the side's capacitors and the
-// top plate's parasitic. The comparator compares the two top plates with its offset and a seeded
+// While track_top is high both top plates sit on VCM. Once it falls, each side's top plate holds
+// the charge it had at that instant, and its voltage follows from that charge and the bottom
+// plates by a charge balance over the side's capacitors and the top plate's parasitic. The
+// comparator compares the two top plates with its offset, moved by the trim code, and a seeded
 // Gaussian noise, on the rising edge of strobe, and holds its decision until the next one.
 module sar_analog_model #(
     parameter PARAMETERS = "model.params"
@@ -13,10 +14,12 @@ module sar_analog_model #(
     input  logic       track,
     input  logic [9:0] dac,
     input  logic       strobe,
+    input  logic [7:0] trim,
     output logic       comp
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
+  localparam logic [7:0] TRIM_MIDDLE = 8'd128;
 
   // Capacitors of each side in farads: bits 9 to 0 and the terminating unit
   real    cap_p[9:0];
@@ -32,6 +35,7 @@ module sar_analog_model #(
   real    noise;
   real    injection_p;
   real    injection_n;
+  real    trim_weight[7:0];  // fall of the trip point with each trim bit set, volts
   integer seed;
 
   real    charge_p;
@@ -58,6 +62,12 @@ module sar_analog_model #(
     else if (name == "cap_nt") terminating_n = value;
     else if (name == "seed") seed = int'(value);
     else begin
+      for (int i = 0; i < 8; i++) begin
+        if (name == $sformatf("trim_weight%0d", i)) begin
+          trim_weight[i] = value;
+          return 1'b1;
+        end
+      end
       for (int i = 0; i < 10; i++) begin
         if (name == $sformatf("cap_p%0d", i)) begin
           cap_p[i] = value;
@@ -94,8 +104,8 @@ module sar_analog_model #(
     end
     $fclose(file);
 
-    // 12 scalars and 20 bit capacitors
-    if (found != 32) $fatal(1, "model parameters: %0d of 32 values in %s", found, PARAMETERS);
+    // 12 scalars, 20 bit capacitors and 8 trim weights
+    if (found != 40) $fatal(1, "model parameters: %0d of 40 values in %s", found, PARAMETERS);
   end
 
   // Bottom plates
@@ -126,12 +136,14 @@ module sar_analog_model #(
   // Charge balance on a top plate: Q = sum C_i (v_top - v_i) + C_par v_top
   function automatic real top_p();
     real coupled = track ? terminating_p * vinp : 0.0;
+    if (track_top) return vcm;
     foreach (cap_p[i]) coupled += cap_p[i] * bottom_p(i);
     return (charge_p + coupled) / (array_p() + parasitic_p);
   endfunction
 
   function automatic real top_n();
     real coupled = terminating_n * (track ? vinn : vref);
+    if (track_top) return vcm;
     foreach (cap_n[i]) coupled += cap_n[i] * bottom_n(i);
     return (charge_n + coupled) / (array_n() + parasitic_n);
   endfunction
@@ -154,9 +166,16 @@ module sar_analog_model #(
   end
 
   // Comparator
-  // The latch's inputs are top_n and top_p; offset is its trip point in top_n - top_p.
+  // The latch's inputs are top_n and top_p; offset is its trip point in top_n - top_p at the
+  // middle trim code, and each trim bit set above that code lowers the trip point by its weight.
+  function automatic real trip();
+    real shift = 0.0;
+    foreach (trim_weight[i]) shift += (real'(trim[i]) - real'(TRIM_MIDDLE[i])) * trim_weight[i];
+    return offset - shift;
+  endfunction
+
   initial comp = 1'b0;
 
-  always @(posedge strobe) comp <= top_n() - top_p() - offset + noise * gaussian() > 0.0;
+  always @(posedge strobe) comp <= top_n() - top_p() - trip() + noise * gaussian() > 0.0;
 
 endmodule

@@ -15,14 +15,14 @@ set_timing_derate -late 1.05
 # Drive
 # comp comes straight from the comparator's set-reset latch, NOR gates of about a nor2_1's size.
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports rst_n]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {rst_n cal}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nor2_1 -pin Y [get_ports comp]
 
 # Load
 # The analog core's input buffers and about 15 fF of wire; track drives a buf_16 and an inv_16.
 set_load 0.065 [get_ports track]
-set_load 0.025 [get_ports {track_top strobe dac[*]}]
-set_load 0.015 [get_ports {data[*] valid sampled}]
+set_load 0.025 [get_ports {track_top strobe dac[*] trim[*]}]
+set_load 0.015 [get_ports {data[*] valid sampled calibrated}]
 
 # Port budgets from the mean clock arrival at the registers
 source /opt/signoff/sdc.tcl
@@ -41,10 +41,17 @@ set_input_delay {*}$outside 0.0 [get_ports rst_n]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# Calibration request
+# Asynchronous from the host and taken through its own two-stage synchroniser, so it is bounded
+# into the first stage like rst_n.
+set_input_delay {*}$outside 0.0 [get_ports cal]
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports cal]
+set_false_path -hold -from [get_ports cal]
+
 # Outputs
 # Each settles within 3 ns of the clock edge that launches it, rising or falling: the plates
 # settle in the rest of the half period, before the strobe.
-set outputs [get_ports {track_top track dac[*] strobe data[*] valid sampled}]
+set outputs [get_ports {track_top track dac[*] strobe data[*] valid sampled calibrated trim[*]}]
 set output_late [expr {$half_period - 3.0}]
 set_output_delay {*}$outside -max $output_late $outputs
 set_output_delay {*}$outside -min 0.0 $outputs

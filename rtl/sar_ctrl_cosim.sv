@@ -1,10 +1,13 @@
 // sar_ctrl for ngspice's d_cosim
 
-// vlnggen orders a Verilated model's ports its own way, so the model has one input vector and one
-// output vector. d_cosim maps the first node of each list to the vector's most significant bit.
+// vlnggen lists a Verilated model's ports by their storage width, so the model has one input
+// vector and two output vectors of the same width, which keep their order. d_cosim maps the first
+// node of each list to the first vector's most significant bit. Its shim reads each output bit
+// through a 32-bit shift, so no vector may be wider than 32 bits.
 module sar_ctrl_cosim (
-    input  logic [2:0]  inputs,
-    output logic [24:0] outputs
+    input  logic [3:0]  inputs,
+    output logic [16:0] outputs_first,
+    output logic [16:0] outputs_second
 );
 
   logic       track_top;
@@ -14,20 +17,26 @@ module sar_ctrl_cosim (
   logic [9:0] data;
   logic       valid;
   logic       sampled;
+  logic       calibrated;
+  logic [7:0] trim;
 
   sar_ctrl controller (
-      .clk      (inputs[2]),
-      .rst_n    (inputs[1]),
-      .comp     (inputs[0]),
-      .track_top(track_top),
-      .track    (track),
-      .dac      (dac),
-      .strobe   (strobe),
-      .data     (data),
-      .valid    (valid),
-      .sampled  (sampled)
+      .clk       (inputs[3]),
+      .rst_n     (inputs[2]),
+      .comp      (inputs[1]),
+      .cal       (inputs[0]),
+      .track_top (track_top),
+      .track     (track),
+      .dac       (dac),
+      .strobe    (strobe),
+      .data      (data),
+      .valid     (valid),
+      .sampled   (sampled),
+      .calibrated(calibrated),
+      .trim      (trim)
   );
 
-  assign outputs = {track_top, track, dac, strobe, data, valid, sampled};
+  assign {outputs_first, outputs_second} =
+      {track_top, track, dac, strobe, data, valid, sampled, calibrated, trim};
 
 endmodule

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "sar_ctrl_reset_tb.sv"
 RTL = ROOT / "rtl" / "sar_ctrl.sv"
-FIGURES = ("reset_unknowns", "reset_valid_misses")
+FIGURES = ("reset_unknowns", "reset_valid_misses", "reset_trim_misses")
 
 
 class ResetError(Exception):

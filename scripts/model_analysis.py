@@ -12,9 +12,26 @@ OFFSET_HALF_WIDTH = 32
 # fewest ramp samples a code on average, for a DNL resolution of 1/4 LSB
 RAMP_DENSITY = 4
 
+TRIM_BITS = 8
+TRIM_MIDDLE = 128
+
 
 class AnalysisError(Exception):
     pass
+
+
+def read_trim(path):
+    """The one trim code, 0 to 255, that a calibration wrote."""
+    try:
+        words = Path(path).read_text().split()
+    except OSError as error:
+        raise AnalysisError(f"cannot read the trim code: {error}") from error
+    if len(words) != 1 or not words[0].isdigit():
+        raise AnalysisError(f"{path}: {words!r} is not one trim code")
+    code = int(words[0])
+    if code >= 2**TRIM_BITS:
+        raise AnalysisError(f"{path}: trim code {code} outside 0 to {2**TRIM_BITS - 1}")
+    return code
 
 
 def read_codes(path, count):
@@ -95,6 +112,31 @@ def ramp_inputs(vref, overrange_lsb, steps_per_lsb):
     return start + step * np.arange(count), start, step
 
 
+def middle_ramp_inputs(vref, half_width_lsb, steps_per_lsb):
+    """A linear ramp from -half_width_lsb to +half_width_lsb, half a step off the ideal transitions."""
+    lsb = 2 * vref / CODES
+    step = lsb / steps_per_lsb
+    start = -half_width_lsb * lsb + step / 2
+    return start + step * np.arange(2 * half_width_lsb * steps_per_lsb), start, step
+
+
+def middle_offset(codes, start, step, vref):
+    """Mean shift of the transitions into codes 480 to 544 from their ideal inputs, in volts.
+
+    The ramp may stop short of the range's ends, but must start below the first of those
+    transitions and end above the last.
+    """
+    codes = np.asarray(codes)
+    first, last = CODES // 2 - OFFSET_HALF_WIDTH, CODES // 2 + OFFSET_HALF_WIDTH
+    if codes.size == 0 or codes[0] >= first or codes[-1] < last:
+        raise AnalysisError(f"the ramp does not span the transitions into codes {first} to {last}")
+    code = np.arange(first, last + 1)
+    # each sample stands for the step around it
+    below = np.searchsorted(np.sort(codes), code)
+    edges = start + (below - 0.5) * step
+    return np.mean(edges - (code - CODES // 2) * 2 * vref / CODES)
+
+
 def transitions(codes, start, step):
     """Input at which each code 1 to 1023 begins, from a linear ramp's histogram."""
     codes = np.asarray(codes)
@@ -111,15 +153,13 @@ def transitions(codes, start, step):
 def transfer_figures(codes, start, step, vref):
     """Worst DNL and INL against the endpoint line, and the offset of the middle transitions."""
     edges = transitions(codes, start, step)
-    lsb = 2 * vref / CODES
     code = np.arange(1, CODES)
 
     width = (edges[-1] - edges[0]) / (CODES - 2)
     dnl = np.diff(edges) / width - 1
     inl = (edges - edges[0]) / width - (code - 1)
 
-    middle = np.abs(code - CODES // 2) <= OFFSET_HALF_WIDTH
-    offset = np.mean(edges[middle] - (code[middle] - CODES // 2) * lsb)
+    offset = middle_offset(codes, start, step, vref)
 
     worst_dnl = np.argmax(np.abs(dnl))
     worst_inl = np.argmax(np.abs(inl))
@@ -135,3 +175,35 @@ def transfer_figures(codes, start, step, vref):
         "dnl": dnl,
         "inl": inl,
     }
+
+
+# Offset trim
+
+def trim_trip(code, offset, weights):
+    """Trip point at a trim code: the middle code's, less the weight of each bit set above it."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (TRIM_BITS,) or not np.all(np.isfinite(weights)) or not np.isfinite(offset):
+        raise AnalysisError(f"trim weights {weights!r} or offset {offset!r} unusable")
+    if not 0 <= code < 2**TRIM_BITS:
+        raise AnalysisError(f"trim code {code} outside 0 to {2**TRIM_BITS - 1}")
+    bit = np.arange(TRIM_BITS)
+    return offset - np.dot((code >> bit & 1) - (TRIM_MIDDLE >> bit & 1), weights)
+
+
+def trim_search(offset, weights):
+    """The calibration's code without noise: from the MSB, a bit stays while the trip point is still above zero."""
+    code = 0
+    for bit in range(TRIM_BITS - 1, -1, -1):
+        trial = code | 1 << bit
+        if trim_trip(trial, offset, weights) > 0:
+            code = trial
+    return code
+
+
+def trim_drift(runs, calibration):
+    """The code found without noise on the calibration run, and each run's trip point at that code.
+
+    runs maps a name to its offset and weights.
+    """
+    code = trim_search(*runs[calibration])
+    return code, {name: trim_trip(code, offset, weights) for name, (offset, weights) in runs.items()}

@@ -1,4 +1,5 @@
 """Block runs on transistors that set the real-number model's parameters, and the model in Icarus."""
+import dataclasses
 import math
 import os
 import re
@@ -12,6 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 BITS = 10
 KELVIN = 273.15
 LINES = [str(bit) for bit in range(BITS - 1, -1, -1)] + ["t"]
+TRIM_BITS = 8
+TRIM_DECK = ROOT / "benches" / "trim_offset.sp"
+
+# the trim code's drift: found at room temperature, held at both ends of the range
+DRIFT_TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 105.0}
 
 # sources of the model in compile order; the controller is the product's RTL
 MODEL_SOURCES = ["rtl/sar_ctrl.sv", "model/sar_analog_model.sv", "model/sar_adc_model.sv", "benches/model_tb.sv"]
@@ -113,6 +119,38 @@ def run_deck(name, deck, corner):
     return output
 
 
+def header_at(corner, temperature, name):
+    """A copy of the run's header with its .temp line set to another temperature."""
+    lines = corner.header.read_text().splitlines()
+    temp_lines = [index for index, line in enumerate(lines) if re.match(r"\s*\.temp\b", line, re.I)]
+    if not temp_lines:
+        raise BlockError(f"{corner.header} has no .temp line")
+    for index in temp_lines:
+        lines[index] = f".temp {temperature:g}"
+    path = corner.folder / f"header_{name}.spice"
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def check_temperature(output, temperature, source):
+    """Every analysis of a deck's output ran at the temperature asked for."""
+    found = re.findall(rf"^Doing analysis at TEMP = ({NUMBER})", output, re.M)
+    if not found:
+        raise BlockError(f"{source}: no analysis temperature in the log")
+    wrong = sorted({float(value) for value in found if not math.isclose(float(value), temperature, abs_tol=1e-6)})
+    if wrong:
+        raise BlockError(f"{source}: analyses at {', '.join(f'{value:g}' for value in wrong)} C, not {temperature:g} C")
+
+
+def run_deck_at(name, deck, corner, temperature):
+    """Runs a deck at the run's process, supply and seed, at another temperature."""
+    moved = dataclasses.replace(corner, header=header_at(corner, temperature, name), temperature=temperature)
+    output = run_deck(name, deck, moved)
+    check_temperature(output, temperature, name)
+    return output
+
+
 def printed(output, names, source="run"):
     """The last value printed as "name = number" for each name; all must be there and finite."""
     values = {}
@@ -166,10 +204,45 @@ def injection(corner):
     return steps
 
 
-def comparator_offset(corner):
-    """Trip point in volts at the comparator's own input, top_n - top_p in the converter."""
-    output = run_deck("offset", ROOT / "benches" / "offset.sp", corner)
-    return printed(output, ["offset_mv"], "offset")["offset_mv"] / 1000
+TRIM_FIGURES = (
+    ["offset_mv"] + [f"weight{bit}_mv" for bit in range(TRIM_BITS)] + ["gain", "step_mv", "range_up_mv", "range_down_mv"]
+)
+
+
+def trim_parameters(figures):
+    """The comparator's trip point at the middle trim code and each bit's weight, in volts."""
+    values = {"offset": figures["offset_mv"] / 1000}
+    values.update({f"trim_weight{bit}": figures[f"weight{bit}_mv"] / 1000 for bit in range(TRIM_BITS)})
+    values.update({f"trim_{name}": figures[name] for name in ["gain", "step_mv", "range_up_mv", "range_down_mv"]})
+    return values
+
+
+def trim(corner):
+    """The comparator with its trim at the middle code, at the run's corner."""
+    output = run_deck("trim_offset", TRIM_DECK, corner)
+    check_temperature(output, corner.temperature, "trim_offset")
+    return trim_parameters(printed(output, TRIM_FIGURES, "trim_offset"))
+
+
+def trim_at(corner, temperature, name):
+    """The same deck on the same seed at another temperature."""
+    output = run_deck_at(f"trim_offset_{name}", TRIM_DECK, corner, temperature)
+    return trim_parameters(printed(output, TRIM_FIGURES, f"trim_offset_{name}"))
+
+
+def drift_runs(corner, values):
+    """Trim figures at each drift temperature, the corner's own run standing for its temperature."""
+    runs = {}
+    for name, temperature in DRIFT_TEMPERATURES.items():
+        if math.isclose(temperature, corner.temperature, abs_tol=1e-6):
+            runs[name] = values
+        else:
+            runs[name] = trim_at(corner, temperature, name)
+    return runs
+
+
+def trim_weights(values):
+    return np.array([values[f"trim_weight{bit}"] for bit in range(TRIM_BITS)])
 
 
 def comparator_noise(corner):
@@ -179,9 +252,9 @@ def comparator_noise(corner):
 
 
 def parameters(corner):
-    """The model's 32 parameters from the block runs, and the figures behind them."""
+    """The model's 40 parameters from the block runs, and the figures behind them."""
     values = {"vref": corner.vref, "vcm": corner.vcm, "temperature_k": corner.temperature + KELVIN}
-    values["offset"] = comparator_offset(corner)
+    values.update(trim(corner))
     values["noise"] = comparator_noise(corner)
     values.update(injection(corner))
     values.update(capacitances(corner))
@@ -193,6 +266,7 @@ PARAMETER_NAMES = (
     ["vref", "vcm", "temperature_k", "offset", "noise", "injection_p", "injection_n", "parasitic_p", "parasitic_n"]
     + [f"cap_p{line}" for line in LINES]
     + [f"cap_n{line}" for line in LINES]
+    + [f"trim_weight{bit}" for bit in range(TRIM_BITS)]
     + ["seed"]
 )
 
@@ -226,24 +300,32 @@ def weight_errors(values):
 
 # Model
 
-def run_model(parameter_file, inputs, folder, vcm):
-    """Converts each differential input in the model, first after reset, and returns the codes."""
+def run_model(parameter_file, inputs, folder, vcm, calibrate=False, name="model"):
+    """Converts each differential input in the model, first after reset, and returns the codes.
+
+    With calibrate, the converter is calibrated after reset first, and its trim code is written
+    to NAME_trim.txt in the folder.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    inputs_path = folder / "model_inputs.txt"
-    codes_path = folder / "model_codes.txt"
-    program = folder / "model.vvp"
+    inputs_path = folder / f"{name}_inputs.txt"
+    codes_path = folder / f"{name}_codes.txt"
+    trim_path = folder / f"{name}_trim.txt"
+    program = folder / f"{name}.vvp"
     np.savetxt(inputs_path, np.asarray(inputs, dtype=float), fmt="%.12e")
     codes_path.unlink(missing_ok=True)
+    trim_path.unlink(missing_ok=True)
 
     compile_command = [
         "iverilog", "-g2012", "-o", str(program),
         f'-Pmodel_tb.PARAMETERS="{Path(parameter_file).resolve()}"',
         f'-Pmodel_tb.INPUTS="{inputs_path.resolve()}"',
         f'-Pmodel_tb.CODES="{codes_path.resolve()}"',
+        f"-Pmodel_tb.CALIBRATE={int(calibrate)}",
+        f'-Pmodel_tb.TRIM="{trim_path.resolve()}"',
         f"-Pmodel_tb.VCM={vcm!r}",
     ] + [str(ROOT / source) for source in MODEL_SOURCES]
-    for command, log in ((compile_command, "model_compile.log"), (["vvp", "-n", str(program)], "model.log")):
+    for command, log in ((compile_command, f"{name}_compile.log"), (["vvp", "-n", str(program)], f"{name}.log")):
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         output = result.stdout + result.stderr
         (folder / log).write_text(output)

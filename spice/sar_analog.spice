@@ -1,5 +1,6 @@
 * alnus-sar analog core
 .subckt sar_analog vdd vss vref vcm inp inn track_top track d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 strobe comp
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 
 * track and track_top
 xbuf_track_top track_top vss vss vdd vdd track_top_i sky130_fd_sc_hd__buf_4
@@ -41,9 +42,20 @@ xside_n top_n inn dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 tie_hi track_i track_b
 xtop_p top_p vcm track_top_i vss top_switch
 xtop_n top_n vcm track_top_i vss top_switch
 
+* trim code
+xbuft7 trim7 vss vss vdd vdd trim7_i sky130_fd_sc_hd__buf_2
+xbuft6 trim6 vss vss vdd vdd trim6_i sky130_fd_sc_hd__buf_2
+xbuft5 trim5 vss vss vdd vdd trim5_i sky130_fd_sc_hd__buf_2
+xbuft4 trim4 vss vss vdd vdd trim4_i sky130_fd_sc_hd__buf_2
+xbuft3 trim3 vss vss vdd vdd trim3_i sky130_fd_sc_hd__buf_2
+xbuft2 trim2 vss vss vdd vdd trim2_i sky130_fd_sc_hd__buf_2
+xbuft1 trim1 vss vss vdd vdd trim1_i sky130_fd_sc_hd__buf_2
+xbuft0 trim0 vss vss vdd vdd trim0_i sky130_fd_sc_hd__buf_2
+
 * comparator, 1 when top_n is above top_p
 xbuf_strobe strobe vss vss vdd vdd strobe_i sky130_fd_sc_hd__buf_4
 cw_strobe strobe_i vss 10f
-xcomparator top_n top_p strobe_i comp_i vdd vss comparator
+xcomparator top_n top_p strobe_i comp_i trim7_i trim6_i trim5_i trim4_i trim3_i trim2_i trim1_i trim0_i vdd vss
++ comparator
 xbuf_comp comp_i vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
 .ends

@@ -12,16 +12,29 @@ DECK = ROOT / "tests" / "cases" / "controller_smoke.sp"
 LIBRARY = ROOT / "build" / "cosim" / "sar_ctrl_cosim.so"
 LIBRARY_IN_DECK = "$ROOT/build/cosim/sar_ctrl_cosim.so"
 
-EXPECTED_CODES = [3, 1000, 0, 1023, 511, 512, 200, 700]
+EXPECTED_CODES = [3, 1000, 0, 1023, 511, 512, 200, 700, 700]
 CLOCKS_PER_CONVERSION = 14
 SAMPLED_CLOCK = 5
 SAMPLE_CLOCK = 3
 FIRST_TRIAL_CLOCK = 4
 BITS = 10
-RESET_RELEASE = 2.2 * 142.9e-9
+PERIOD = 142.9e-9
+RESET_RELEASE = 2.2 * PERIOD
+
+# Calibration: cal rises in clock 6 of the eighth conversion, and the ninth follows the search
+CONVERSIONS_BEFORE_CALIBRATION = 8
+CAL_CLOCK = 6
+TRIM_BITS = 8
+STROBES = 5
+CLOCKS_PER_TRIM_BIT = 1 + STROBES
+CALIBRATION_CLOCKS = TRIM_BITS * CLOCKS_PER_TRIM_BIT
+TRIM_MIDDLE = 128
+# the deck's comparator: trip point in volts at the middle code, and its fall a code
+TRIP_AT_MIDDLE = -0.53e-3
+TRIM_STEP = 20e-6
 
 # Columns of the deck's wrdata, each after its own time column
-SIGNALS = ["clk", "track_top", "track", "strobe", "valid", "sampled", "code"]
+SIGNALS = ["clk", "track_top", "track", "strobe", "valid", "sampled", "code", "cal", "calibrated", "trim"]
 
 
 def inline(path, root, library):
@@ -83,9 +96,41 @@ def clock_edges(waves, rising=True):
 
 
 def edge_clocks(waves, name, rising):
-    """Clock numbers of a signal's edges in one direction."""
+    """Clock numbers of a signal's edges in one direction, from the first clock edge on."""
     clock = clock_edges(waves)
-    return [clock_index(clock, t) for t in crossings(waves[name], threshold(waves), rising)]
+    numbers = [clock_index(clock, t) for t in crossings(waves[name], threshold(waves), rising)]
+    return [n for n in numbers if n >= 0]
+
+
+def schedule(waves):
+    """First clocks of the conversions and of the calibration.
+
+    The first conversion is a whole one, from the edge at which the synchronised reset lets go.
+    """
+    rising = clock_edges(waves)
+    release = next(n for n, t in enumerate(rising) if t > RESET_RELEASE)
+    starts = [release + 1 + n * CLOCKS_PER_CONVERSION for n in range(CONVERSIONS_BEFORE_CALIBRATION)]
+    calibration = starts[-1] + CLOCKS_PER_CONVERSION
+    return starts + [calibration + CALIBRATION_CLOCKS], calibration
+
+
+def level_in_clock(waves, name, clock):
+    """A signal's value a quarter period after a rising clock edge."""
+    time = clock_edges(waves)[clock] + PERIOD / 4
+    return next(v for t, v in waves[name] if t >= time)
+
+
+def reference_trials():
+    """Trim code on the outputs during each trim bit's clocks, then the code found."""
+    code = 0
+    trials = []
+    for bit in reversed(range(TRIM_BITS)):
+        code |= 1 << bit
+        trials.append(code)
+        # comp is 1, and the bit is cleared, where the trip point is below zero
+        if TRIP_AT_MIDDLE - TRIM_STEP * (code - TRIM_MIDDLE) < 0:
+            code &= ~(1 << bit)
+    return trials, code
 
 
 @pytest.fixture(scope="module")
@@ -101,50 +146,73 @@ def test_codes(smoke):
 
 def test_valid_once_per_conversion(smoke):
     _, waves = smoke
-    rising = clock_edges(waves)
+    starts, _ = schedule(waves)
     valid_up = edge_clocks(waves, "valid", True)
     valid_down = edge_clocks(waves, "valid", False)
 
-    assert len(valid_up) == len(EXPECTED_CODES)
-    assert all(b - a == CLOCKS_PER_CONVERSION for a, b in zip(valid_up, valid_up[1:]))
+    assert valid_up == [start + CLOCKS_PER_CONVERSION for start in starts]
     assert valid_down == [edge + 1 for edge in valid_up]
 
-    # The first conversion is a whole one, from the edge at which the synchronised reset lets go
-    release = next(n for n, t in enumerate(rising) if t > RESET_RELEASE)
-    assert valid_up[0] == release + 1 + CLOCKS_PER_CONVERSION
 
-
-def test_sampled_five_clocks_after_valid(smoke):
+def test_sampled_five_clocks_into_each_conversion(smoke):
     _, waves = smoke
-    clocks = len(clock_edges(waves))
-    valid_up = edge_clocks(waves, "valid", True)
+    starts, _ = schedule(waves)
     sampled_up = edge_clocks(waves, "sampled", True)
     sampled_down = edge_clocks(waves, "sampled", False)
 
-    first = valid_up[0] - CLOCKS_PER_CONVERSION + SAMPLED_CLOCK
-    expected = [first] + [edge + SAMPLED_CLOCK for edge in valid_up if edge + SAMPLED_CLOCK < clocks]
-    assert sampled_up == expected
-    assert sampled_down == valid_up
+    assert sampled_up == [start + SAMPLED_CLOCK for start in starts]
+    assert sampled_down == edge_clocks(waves, "valid", True)
 
 
 def test_conversion_phases(smoke):
     _, waves = smoke
-    rising = clock_edges(waves)
+    starts, calibration = schedule(waves)
     falling = clock_edges(waves, rising=False)
-    valid_up = edge_clocks(waves, "valid", True)
-    starts = [valid_up[0] - CLOCKS_PER_CONVERSION] + valid_up[:-1]
 
     # track_top falls on a falling edge, track on the next rising edge
     top_down = crossings(waves["track_top"], threshold(waves), False)
-    assert [clock_index(rising, t) for t in top_down][: len(starts)] == [n + SAMPLE_CLOCK for n in starts]
-    assert all(clock_index(falling, t) >= 0 and t - falling[clock_index(falling, t)] < 1e-9 for t in top_down)
-    track_down = edge_clocks(waves, "track", False)
-    assert track_down[: len(starts)] == [n + FIRST_TRIAL_CLOCK for n in starts]
+    assert edge_clocks(waves, "track_top", False) == [start + SAMPLE_CLOCK for start in starts]
+    assert all(min(abs(t - edge) for edge in falling) < 1e-9 for t in top_down)
+    assert edge_clocks(waves, "track", False) == [start + FIRST_TRIAL_CLOCK for start in starts]
 
-    # One strobe a bit
-    strobes = edge_clocks(waves, "strobe", True)
-    for start, end in zip(starts, valid_up):
-        assert len([n for n in strobes if start <= n < end]) == BITS
+    # track stays low from the last conversion into the whole calibration
+    ends = [start + CLOCKS_PER_CONVERSION for start in starts]
+    held = [end for end in ends if end != calibration] + [calibration + CALIBRATION_CLOCKS]
+    assert edge_clocks(waves, "track", True) == sorted(held)
+    assert edge_clocks(waves, "track_top", True) == ends
+
+    # One strobe a bit, on clocks 4 to 13, and five a trim bit after its settling clock
+    strobes = [start + clock for start in starts for clock in range(FIRST_TRIAL_CLOCK, CLOCKS_PER_CONVERSION)]
+    strobes += [
+        calibration + bit * CLOCKS_PER_TRIM_BIT + clock for bit in range(TRIM_BITS) for clock in range(1, 1 + STROBES)
+    ]
+    assert edge_clocks(waves, "strobe", True) == sorted(strobes)
+
+
+def test_calibration(smoke):
+    _, waves = smoke
+    starts, calibration = schedule(waves)
+    done = calibration + CALIBRATION_CLOCKS
+    trials, found = reference_trials()
+
+    assert edge_clocks(waves, "cal", True) == [starts[CONVERSIONS_BEFORE_CALIBRATION - 1] + CAL_CLOCK]
+    assert edge_clocks(waves, "calibrated", True) == [done]
+    assert edge_clocks(waves, "calibrated", False) == []
+
+    # The middle code until the search, each trial for its bit's clocks, then the code found, to
+    # the last whole clock of the run. The code is off the middle and not its own bit reversal, so
+    # that a trim bus in the wrong order shows.
+    assert found != TRIM_MIDDLE and found != int(f"{found:08b}"[::-1], 2)
+    expected = [TRIM_MIDDLE] * calibration
+    expected += [trial for trial in trials for _ in range(CLOCKS_PER_TRIM_BIT)]
+    expected += [found] * (len(clock_edges(waves)) - 1 - done)
+    assert [round(level_in_clock(waves, "trim", clock)) for clock in range(len(expected))] == expected
+
+    # Plates held off the inputs with the top plates on VCM, and data held
+    for clock in range(calibration, done):
+        assert level_in_clock(waves, "track", clock) < threshold(waves)
+        assert level_in_clock(waves, "track_top", clock) > threshold(waves)
+        assert round(level_in_clock(waves, "code", clock)) == EXPECTED_CODES[CONVERSIONS_BEFORE_CALIBRATION - 1]
 
 
 def test_reset_and_output_timing(smoke):

@@ -86,3 +86,5 @@ def test_product_passes(tmp_path, capsys):
     assert "failures = 0" in capsys.readouterr().out.splitlines()
     log = (tmp_path / "logic_tb.log").read_text()
     assert logic_bench.read_count(log, "conversions") >= 1000
+    # at least one calibration for each clock of a conversion at which cal rises
+    assert logic_bench.read_count(log, "calibrations") >= 14

@@ -89,6 +89,25 @@ def test_codes_are_read(tmp_path):
     assert list(model_analysis.read_codes(path, 3)) == [0, 512, 1023]
 
 
+def test_trim_code_is_read(tmp_path):
+    path = tmp_path / "trim.txt"
+    path.write_text("201\n")
+    assert model_analysis.read_trim(path) == 201
+
+
+@pytest.mark.parametrize("text", ["", "201\n12\n", "2o1\n", "256\n", "-3\n"])
+def test_missing_garbled_or_out_of_range_trim_code_raises(tmp_path, text):
+    path = tmp_path / "trim.txt"
+    path.write_text(text)
+    with pytest.raises(AnalysisError):
+        model_analysis.read_trim(path)
+
+
+def test_missing_trim_file_raises(tmp_path):
+    with pytest.raises(AnalysisError):
+        model_analysis.read_trim(tmp_path / "none.txt")
+
+
 @pytest.mark.parametrize("text", ["0\n512\n", "0\n5x2\n1023\n", "0\n1024\n1\n", "0\n-1\n1\n", ""])
 def test_short_garbled_or_out_of_range_codes_raise(tmp_path, text):
     path = tmp_path / "codes.txt"
@@ -176,3 +195,78 @@ def test_ramp_short_of_full_scale_raises():
         model_analysis.transfer_figures(np.clip(codes, 1, 1023), start, step, VREF)
     with pytest.raises(AnalysisError):
         model_analysis.transfer_figures(codes[::8], start, step * 8, VREF)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_middle_ramp_gives_the_full_ramps_offset(sign):
+    shift = sign * 7 * LSB / STEPS
+    full = model_analysis.transfer_figures(*transfer_codes(shift=shift), VREF)
+    edges = (np.arange(1023) - 511) * LSB + shift
+    ramp, start, step = model_analysis.middle_ramp_inputs(VREF, 64, STEPS)
+    assert ramp.size == 128 * STEPS
+    assert ramp[0] == pytest.approx(-64 * LSB + step / 2)
+    codes = np.searchsorted(edges, ramp, side="right")
+    assert model_analysis.middle_offset(codes, start, step, VREF) == pytest.approx(shift, abs=1e-12)
+    assert full["offset_mv"] == pytest.approx(shift * 1000, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift_lsb", [33, -33])
+def test_middle_ramp_short_of_the_middle_transitions_raises(shift_lsb):
+    # a 33 LSB offset pushes the transition into code 480 or 544 off a 64 LSB ramp
+    edges = (np.arange(1023) - 511 + shift_lsb) * LSB
+    ramp, start, step = model_analysis.middle_ramp_inputs(VREF, 64, STEPS)
+    with pytest.raises(AnalysisError):
+        model_analysis.middle_offset(np.searchsorted(edges, ramp, side="right"), start, step, VREF)
+
+
+# Offset trim
+
+BINARY = 40e-6 * 2.0 ** np.arange(8)
+
+
+def test_trip_point_at_the_middle_code_is_the_offset():
+    assert model_analysis.trim_trip(128, 1.5e-3, BINARY) == pytest.approx(1.5e-3)
+    # one bit set above the middle lowers the trip point by its weight
+    assert model_analysis.trim_trip(128 + 8, 1.5e-3, BINARY) == pytest.approx(1.5e-3 - 8 * 40e-6)
+    # the MSB cleared raises it by the MSB's weight
+    assert model_analysis.trim_trip(0, 1.5e-3, BINARY) == pytest.approx(1.5e-3 + 128 * 40e-6)
+
+
+@pytest.mark.parametrize("offset, code", [(2.012e-3, 178), (-1.504e-3, 90), (0.0, 127)])
+def test_binary_search_keeps_the_last_code_above_zero(offset, code):
+    # 2.012 mV is 50.3 steps of 40 uV: the trip point stays above zero up to code 178
+    assert model_analysis.trim_search(offset, BINARY) == code
+    assert model_analysis.trim_trip(code, offset, BINARY) > 0
+    assert model_analysis.trim_trip(code + 1, offset, BINARY) <= 0
+
+
+@pytest.mark.parametrize("factor, code", [(1.5, 191), (0.5, 240), (1.0, 208)])
+def test_search_with_an_unequal_bit(factor, code):
+    # bit 6 off its binary weight: heavy, the search clears it and the bits under it can't
+    # make up 4.01 mV; light, bits 5 and 4 take the rest
+    weights = 50e-6 * 2.0 ** np.arange(8)
+    weights[6] *= factor
+    assert model_analysis.trim_search(4.01e-3, weights) == code
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_applies_the_calibration_runs_code_to_each_run(order):
+    cold, hot = [(0.3e-3, BINARY * 1.25), (-0.2e-3, BINARY * 0.8)][::order]
+    runs = {"cold": cold, "room": (2.012e-3, BINARY), "hot": hot}
+    code, trips = model_analysis.trim_drift(runs, "room")
+    assert code == 178
+    # 50 steps above the middle, each weighed by its own run
+    assert trips["room"] == pytest.approx(2.012e-3 - 50 * 40e-6)
+    assert trips["cold"] == pytest.approx(cold[0] - 50 * cold[1][0])
+    assert trips["hot"] == pytest.approx(hot[0] - 50 * hot[1][0])
+
+
+@pytest.mark.parametrize("offset, weights, code", [
+    (float("nan"), BINARY, 128),
+    (1e-3, BINARY[:7], 128),
+    (1e-3, np.where(np.arange(8) == 3, np.inf, BINARY), 128),
+    (1e-3, BINARY, 256),
+])
+def test_unusable_trim_figures_raise(offset, weights, code):
+    with pytest.raises(AnalysisError):
+        model_analysis.trim_trip(code, offset, weights)

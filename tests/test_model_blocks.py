@@ -11,6 +11,7 @@ import model_blocks  # noqa: E402
 from model_blocks import BlockError  # noqa: E402
 
 IDEAL = ROOT / "tests" / "cases" / "model_ideal.params"
+TRIM_LOG = ROOT / "tests" / "cases" / "trim_offset_tt.log"
 VREF = 1.2
 LSB = 2 * VREF / 1024
 UNIT = 10e-15
@@ -100,6 +101,116 @@ def test_missing_or_unreadable_figure_raises(name):
         model_blocks.printed(OUTPUT, [name])
 
 
+# Trim deck
+
+def test_trim_figures_become_volts():
+    values = model_blocks.trim_parameters(model_blocks.printed(TRIM_LOG.read_text(), model_blocks.TRIM_FIGURES))
+    assert values["offset"] == pytest.approx(-4.88283e-6)
+    assert values["trim_weight0"] == pytest.approx(0.0556512e-3)
+    assert values["trim_weight3"] == pytest.approx(0.466601e-3)
+    assert values["trim_weight7"] == pytest.approx(7.45077e-3)
+    assert values["trim_step_mv"] == pytest.approx(0.0698998)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        # the bisection's bracket missed the trip point
+        ("code = 128\noffset_mv = -0.00488283\n", "trip point outside -20 to 20 mV at code 128\n"),
+        ("weight3_mv = 0.466601", "weight3_mv = 0.46x601"),
+        ("weight5_mv = 1.86467", "weight5_mv = nan"),
+        ("range_down_mv = 7.38853\n", ""),
+    ],
+)
+def test_missing_or_garbled_trim_figure_raises(old, new):
+    output = TRIM_LOG.read_text()
+    assert old in output
+    with pytest.raises(BlockError):
+        model_blocks.printed(output.replace(old, new), model_blocks.TRIM_FIGURES)
+
+
+def test_temperature_of_the_log():
+    output = TRIM_LOG.read_text()
+    model_blocks.check_temperature(output, 27.0, "trim")
+    with pytest.raises(BlockError):
+        model_blocks.check_temperature(output, -40.0, "trim")
+    # one analysis left at the header's temperature
+    with pytest.raises(BlockError):
+        model_blocks.check_temperature(output.replace("TEMP = 27.000000", "TEMP = 105.000000", 2), 105.0, "trim")
+    with pytest.raises(BlockError):
+        model_blocks.check_temperature(output.replace("Doing analysis", "Done"), 27.0, "trim")
+
+
+def moved_corner(tmp_path, header=".option seed=3\n.temp 27\n.param vdd=1.8\n"):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    environment = {
+        **ENVIRONMENT,
+        "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+        "SIGNOFF_TEMP": "27",
+    }
+    return model_blocks.corner_from_environment(environment)
+
+
+def test_header_at_another_temperature_keeps_the_rest(tmp_path):
+    corner = moved_corner(tmp_path)
+    path = model_blocks.header_at(corner, -40.0, "cold")
+    assert path.read_text().splitlines() == [".option seed=3", ".temp -40", ".param vdd=1.8"]
+    assert ".temp 27" in corner.header.read_text()
+
+
+def test_header_without_a_temperature_raises(tmp_path):
+    with pytest.raises(BlockError):
+        model_blocks.header_at(moved_corner(tmp_path, ".option seed=3\n"), -40.0, "cold")
+
+
+RESISTOR_DECK = """resistor at one temperature
+r1 a 0 1k
+v1 a 0 1
+{temp}
+.control
+op
+echo "current_ma = $&i(v1)"
+.endc
+.end
+"""
+
+
+def test_deck_runs_at_another_temperature(tmp_path):
+    deck = tmp_path / "resistor.sp"
+    deck.write_text(RESISTOR_DECK.format(temp=""))
+    output = model_blocks.run_deck_at("resistor_hot", deck, moved_corner(tmp_path), 105.0)
+    assert "TEMP = 105.000000" in output
+    assert ".temp 105" in (tmp_path / "header_resistor_hot.spice").read_text()
+
+
+def test_deck_that_sets_its_own_temperature_raises(tmp_path):
+    # the deck's own .temp comes after the header's, and ngspice keeps the last
+    deck = tmp_path / "resistor.sp"
+    deck.write_text(RESISTOR_DECK.format(temp=".temp 27"))
+    with pytest.raises(BlockError):
+        model_blocks.run_deck_at("resistor_hot", deck, moved_corner(tmp_path), 105.0)
+
+
+@pytest.mark.parametrize("own, runs", [(27.0, ["cold", "hot"]), (-40.0, ["room", "hot"]), (105.0, ["cold", "room"])])
+def test_drift_reuses_the_corners_own_run(monkeypatch, own, runs):
+    called = []
+
+    def trim_at(corner, temperature, name):
+        called.append((name, temperature))
+        return {"offset": temperature}
+
+    monkeypatch.setattr(model_blocks, "trim_at", trim_at)
+    corner = model_blocks.corner_from_environment({**ENVIRONMENT, "SIGNOFF_TEMP": str(own)})
+    result = model_blocks.drift_runs(corner, {"offset": "own"})
+    assert called == [(name, model_blocks.DRIFT_TEMPERATURES[name]) for name in runs]
+    assert {name: run["offset"] for name, run in result.items()} == {
+        name: "own" if temperature == own else temperature for name, temperature in model_blocks.DRIFT_TEMPERATURES.items()
+    }
+
+
 def capacitance_figures(parasitic_p=1.2e-12, parasitic_n=1.1e-12, array_parasitic=0.1e-12):
     figures = {}
     for side in "pn":
@@ -143,7 +254,15 @@ def test_parameter_file_has_every_name(tmp_path):
     model_blocks.write_parameters(path, ideal_values())
     names = [line.split()[0] for line in path.read_text().splitlines()]
     assert sorted(names) == sorted(model_blocks.PARAMETER_NAMES)
-    assert len(names) == 32
+    assert len(names) == 40
+    assert "trim_weight5 1.920000000e-03" in path.read_text().splitlines()
+
+
+def test_parameter_file_without_a_trim_weight_raises(tmp_path):
+    values = ideal_values()
+    del values["trim_weight7"]
+    with pytest.raises(BlockError):
+        model_blocks.write_parameters(tmp_path / "model.params", values)
 
 
 def test_parameter_file_with_a_missing_name_raises(tmp_path):
@@ -158,10 +277,10 @@ def test_parameter_file_with_a_missing_name_raises(tmp_path):
 CODES = [0, 24, 180, 511, 512, 860, 1000, 1023]
 
 
-def convert(tmp_path, values, inputs):
+def convert(tmp_path, values, inputs, calibrate=False):
     path = tmp_path / "model.params"
     model_blocks.write_parameters(path, values)
-    codes = model_blocks.run_model(path, inputs, tmp_path, 0.6)
+    codes = model_blocks.run_model(path, inputs, tmp_path, 0.6, calibrate=calibrate)
     return list(model_analysis.read_codes(codes, len(inputs)))
 
 
@@ -186,6 +305,21 @@ def test_injection_difference_moves_codes(tmp_path):
     values = ideal_values(injection_p=2 * LSB * ATTENUATION)
     codes = convert(tmp_path, values, [centre(code) for code in CODES[1:-1]])
     assert codes == [code - 2 for code in CODES[1:-1]]
+
+
+@pytest.mark.parametrize("sign, code", [(1, 234), (-1, 21)])
+def test_calibration_trims_a_known_offset(tmp_path, sign, code):
+    # Three LSB at the comparator are 6.406 mV, 106.76 steps of 60 uV. A bit stays while the
+    # trip point is above zero, so the code is the last below 128 + 106.76, or 128 - 106.76.
+    values = ideal_values(offset=sign * 3 * LSB * ATTENUATION)
+    assert convert(tmp_path, values, [centre(code) for code in CODES[1:-1]], calibrate=True) == CODES[1:-1]
+    assert model_analysis.read_trim(tmp_path / "model_trim.txt") == code
+
+
+def test_uncalibrated_model_keeps_the_reset_code(tmp_path):
+    values = ideal_values(offset=3 * LSB * ATTENUATION)
+    assert convert(tmp_path, values, [centre(code) for code in CODES[1:-1]]) == [code - 3 for code in CODES[1:-1]]
+    assert not (tmp_path / "model_trim.txt").exists()
 
 
 def test_model_stops_on_a_missing_parameter(tmp_path):
