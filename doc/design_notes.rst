@@ -49,7 +49,7 @@ Standard-VT bias diode
    A pfet_01v8 diode of W 4 um and L 2 um needed 1.43 V of source-gate voltage at 12 uA at tt, which left 0.37 V across the bias resistors. The diode and the tail are now lvt.
 
 Trip point that followed the time step
-   The latch decides within 0.3 ns of the strobe, and a 0.1 ns maximum step moved the offset search's trip point by up to 0.5 mV. ``offset`` and ``decide`` run with a 0.019 ns maximum step, which holds the result within 0.01 mV of a 0.005 ns run. A step that divides an edge or the stop time exactly (0.02 ns against 142.9 ns) stopped ngspice with "timestep too small", which 0.019 ns avoids.
+   The latch decides within 0.3 ns of the strobe, and a 0.1 ns maximum step moved the offset search's trip point by up to 0.5 mV. ``offset`` and ``decide`` ran with a 0.019 ns maximum step, which held the result within 0.01 mV of a 0.005 ns run on the samples then tried; ``offset`` has since moved to a tighter tolerance (below), and ``decide`` keeps the step. A step that divides an edge or the stop time exactly (0.02 ns against 142.9 ns) stopped ngspice with "timestep too small", which 0.019 ns avoids.
 
 ngspice control-block traps in the offset search
    Inside ``let`` and ``if``, ``<`` and ``>`` are read as redirection, so the search compares with ``lt`` and ``gt``. Vectors made with ``let`` are lost at each new ``tran`` plot, so the bisection keeps its state in ``set`` variables.
@@ -57,8 +57,6 @@ ngspice control-block traps in the offset search
 Trip point that followed the tolerance
    ``offset`` searched with a 0.019 ns maximum step and ngspice's default tolerance. Runs of the same sample with other settings showed that the trip point still moved by 30 to 70 uV with the step: sample 3 at tt gave 0.906 mV with a 0.01 ns first step, 0.980 mV with a 1 ns first step and 0.974 mV with 0.005 ns steps. A relative tolerance of 1e-4 with steps of up to 1 ns gave 0.974, -0.284 and 0.607 mV on samples 3, 14 and 10, the 0.005 ns figures within the bisection's 6 uV, at a fifth of the time. ``offset``, ``trim_offset`` and the calibration deck now run that way. Fine breakpoints only around the strobe did not serve: with 1 ns steps elsewhere they left sample 16 at -2.68 mV against -2.57 mV.
 
-Trim unit outside the model's bins
-   The first trim unit, pfet_01v8 of W 0.42 um and L 26 um, stopped ngspice with "could not find a valid modelname", because the kit bins that device only up to L 20 um. At L 20 um the unit then stopped the run at ss_cold with "Fatal: Pclm = -0.00102272 is not positive" in the bin of W 0.42 um and L 8 to 20 um.
 
 Comparator layout
 -----------------
@@ -95,6 +93,41 @@ Margin that the layout took
 Load noise share no longer printed
    ``noise`` printed the loads' share of the comparator's noise, read from the resistors' instance names. The extracted preamplifier is flat and renamed by Magic, so those names are gone, and the bench now prints only the total. A run of the same deck with every device's total kept (``noise`` at tt on the extracted comparator, run by hand in ngspice) showed each of the eight load segments at about 59 uV rms at the output, about 0.022 mV at the input in all, so the poly resistors do make noise in ``.noise``. The total fell from 0.070 to 0.060 mV at tt (``signoff run signoff/adc.toml``), mostly because the outputs' 46 fF of wiring narrows the noise bandwidth.
 
+Offset trim
+-----------
+
+Figures in this section come from ``trim_offset`` and the comparator's benches on the extracted comparator cells, with the trim as a schematic until its layout is named, from ``signoff sim`` at the corner given.
+
+Trim unit outside the model's bins
+   The first trim unit, pfet_01v8 of W 0.42 um and L 26 um, stopped ngspice with "could not find a valid modelname", because the kit bins that device only up to L 20 um. At W 0.42 um (and 0.45 um) with L 20 um, and at W 1 um with L 8 or 20 um, the ss corner's bin has a negative Pclm, which stops a hand run with "Fatal: Pclm = -0.00102272 is not positive"; signoff's runs skip that check (``ng_nomodcheck``) and would have gone on with it. A unit is now three devices of L 12 um in series, whose bin passes at every corner.
+
+Trip point at the middle code when fast and hot
+   The first cut's trim moved the comparator's nominal trip point at code 128 from -0.009 to -0.37 mV at ff_hot. The latch's kickback lifts the preamplifier's outputs by 0.25 to 0.33 V, which pushed the steering switches, gated to ground, into triode, so each source node shared its charge with the output it fed: 3.9 fF on ``outp`` and 9.9 fF on ``outn`` at code 128 at ff_hot (2.1 and 2.6 fF at tt). 2 fF added to ``outp`` alone moved the trip point by +0.117 mV. The selects now swing between ``vdd`` and the units' gate instead of ground, so a switch stays saturated and hides its source node from the kickback. lvt switches still left 0.04 mV, because their source nodes sat only about 50 mV above ``outp``. The trip point at code 128 is now +0.015, +0.021 and -0.015 mV at tt, ss_cold and ff_hot.
+
+Weights read through the preamplifier's compression
+   The first ``trim_offset`` read each weight as the output at a far code over the gain at the middle code. Codes 54 mV apart in output at ff_hot compress the preamplifier, so that reading put the middle carry's step at 0.161 mV where the trip points moved by 0.085 mV. Each code's trip point is now found with the outputs balanced, by two Newton steps on the input.
+
+Series stacks weaker than their count
+   Two units of L 18 um in series carried 2.8 % less than half a unit at ff_hot, and eight in series 6 % less than an eighth, which left bit 0 weak and gave +0.22 of a step of DNL. With units that are themselves stacks of three, every stack is within 1.5 % of its count.
+
+Step spread over the corners
+   A trim current that follows the bias current weighs 1 / (gm/Id) of the pair, and the first cut's LSB was 1.38 times larger at ff_hot than at ss_cold, which left little room between the 0.1 mV step and the 5 mV range. The units' diode is now six short fingers (W 0.42 um, L 2 um) at the units' current density. Its ratio to the long units falls with temperature as the pair's gm/Id does, and the LSB now varies by about 9 % over the corners.
+
+Middle carry of a binary trim
+   With 8 steps a unit and every bit binary, the middle carry sums the errors of all 255 steps' units, about 0.3 of a step sigma. Bits 7 to 5 are now a thermometer of seven segments of four units, decoded by kit cells, which halves the error at the worst carry to about 0.15 of a step sigma. Segmenting only bits 7 and 6 left a negative step (-0.009 mV) at ss_cold in 10 samples.
+
+Well ties too far apart
+   With L 18 um devices the middle of each diffusion was more than 15 um from an n-tap, which Magic's LU.3 rule flags. Devices of L 12 um with taps on both sides pass.
+
+Coupling between the outputs
+   With one switch pair a slice, stacked along the array, ``outp`` and ``outn`` carried 11 to 13 fF of wiring each, 4.45 fF of it between them. The switches are now a compact block of two rows above the array, with 3.9 fF on each output.
+
+Slow gate of the units
+   The first cut's diode of four long units left the units' gate (6.9 pF) with a 1.23 us time constant. The short diode at 7.4 uA brings it to about 200 ns (a -5 mV step of ``bias``: 63 % at 203, 219 and 189 ns at tt, ss_cold and ff_hot). A gate pulled to ``vdd`` would come back slew-limited in about 750 ns, so power-down should hold this node rather than let it collapse.
+
+Calibration decided off the tolerance
+   The calibration deck first ran at ngspice's default tolerance. At ff_hot over 5 samples one trimmed offset came out -0.143 mV, against -0.052 to +0.058 mV with the same samples at a relative tolerance of 1e-4, where the residue is searched: the comparator decided some trials on the wrong side of a trip point that the tighter run placed within a step. The deck now runs at 1e-4, which costs about 1.6 times the CPU.
+
 Controller
 ----------
 
@@ -122,6 +155,12 @@ Output vector wider than 32 bits in d_cosim
 A stale library after a failed build
    The library rule deletes the old library before it runs vlnggen. While the wrapper lagged behind the controller's new ports, ``make cosim`` failed and left no library, so every run through d_cosim stopped until the wrapper was mended. The rule is kept, because a stale library that no longer matches the RTL is worse than none.
 
+A glitch on track at the start of a calibration
+   Decoded from ``converting`` and ``calibrating``, which change on the same clock edge when a calibration starts, ``track`` could glitch high between the two. It has a flip-flop of its own now.
+
+Power at the flow's default activity
+   The flow's power report gives 58.0 uW at tt against 17.5 uW before the calibration, because OpenSTA's default activity toggles ``cal`` every few clocks and spreads through the calibration's logic. The same netlist without parasitics gives 52.1 uW as the flow runs it and 28.1 uW with no activity on ``cal``. A host raises ``cal`` only when it calibrates, so the report overstates the converter's own figure until the power comes from the controller's simulated activity.
+
 Model
 -----
 
@@ -136,3 +175,9 @@ Model samples are not the converter's samples
 
 DNL in sixteenths of an LSB
    The model's transfer comes from a ramp histogram with 16 steps an LSB, so its DNL and INL are read to 1/16 LSB (0.0625 LSB). The worst DNL of 0.25 LSB at most samples is four steps.
+
+Segments that the model adds as bits
+   The drawn trim decodes bits 7 to 5 into seven segments, while the model adds eight weights measured from code 0 (codes 1, 2, 4 ... 128). A code with two or more of bits 7 to 5 set is therefore off in the model by a segment's mismatch, a fraction of a step; at code 198 of tt sample 1 the difference was within 0.01 mV.
+
+Drift run at a room-temperature corner only
+   The drift needs ``trim_offset`` at two more temperatures on the same seed, about 20 s of CPU each, and the model bench runs some 36 times in CI. It is taken only where the corner itself runs at 27 C, the calibration temperature, which is the tt corner.

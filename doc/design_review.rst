@@ -154,12 +154,12 @@ With the specification built, the plan's next steps (the comparator drawn, an of
      - A trim search with ``track`` high lets the bottom plates follow the inputs, so a full-scale 240 kHz tone pushes 8.6 uA a side through the top switches and shows the comparator 8.6 mV at tt and 21 mV at ss_cold, beyond the trim's range. The model, which holds the charge of the last sampling instant, cannot show it.
      - Wrong trim
      - During the search ``track`` is low with the plates at the start code and ``track_top`` is high, so nothing moves and both top plates sit on VCM. The model holds its top plates at VCM while ``track_top`` is high.
-     - Not built yet: the trim bench on transistors with a full-scale tone at the inputs during the calibration.
+     - The controller's calibration holds ``track`` low and ``track_top`` high (logic bench, which checks the plates and the strobes through every calibration), and the model holds its top plates at VCM while ``track_top`` is high. ``make trim-tone``, outside CI because it takes about 12 CPU minutes a corner, calibrates the whole converter with still inputs and again with a full-scale 240 kHz tone at the inputs, nominal, at every corner; its results are in ``trim_tone.rst``.
    * - 19
      - A trim current that follows the tail weighs 1 / (gm/Id) of the pair: 0.069, 0.056 and 0.093 at tt, ss_cold and ff_hot. Seven bits cannot give both a 0.1 mV step and a 5 mV range at every corner, and a code found at 27 C leaves about 0.5 mV of a 2 mV offset at 105 C.
      - Range not covered; drift unmeasured
      - An 8-bit code. The model trims at 27 C and converts at -40 and 105 C, and the datasheet gives the drift and asks the host to calibrate again after a change of die temperature.
-     - Not built yet: the trim bench at three corners and the model's drift figure.
+     - An 8-bit trim whose units' diode is short, so that the step follows the pair's gm/Id: the ``trim`` bench's rows at 10 samples and three corners give a largest step of 0.077 mV or less and a range of 5.69 mV or more each way, and a comparator within 0.077 mV of zero after one calibration through the controller (``signoff run signoff/adc.toml``, extracted trim). The model's drift at tt over 10 samples: a code found at 27 C leaves up to 0.15 mV at the converter's input at -40 or 105 C.
    * - 20
      - The controller must keep running to see ``pd`` fall, and d_cosim draws nothing in a transient. At about 0.041 pJ of clock energy a flip-flop a cycle in the kit's typical Liberty, 30 flip-flops at 7 MHz draw about 10 uW, ten times the idle target, and no bench sees it.
      - Target unmeasurable

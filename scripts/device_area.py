@@ -54,15 +54,28 @@ def assignments(words):
     return dict(word.split("=", 1) for word in words if "=" in word)
 
 
+def logical_lines(text):
+    """The netlist's lines with comments dropped and "+" continuations joined to their line."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise AreaError("a continuation line with no line before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def read_subcircuits(paths):
     """Every .subckt of the files: its default parameters and its element lines."""
     subcircuits = {}
     for path in paths:
         current = None
-        for raw in Path(path).read_text().splitlines():
-            line = raw.split("$")[0].strip()
-            if not line or line.startswith("*"):
-                continue
+        for line in logical_lines(Path(path).read_text()):
             words = TOKEN.findall(line)
             keyword = words[0].lower()
             if keyword == ".subckt":

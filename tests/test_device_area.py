@@ -61,3 +61,13 @@ def test_missing_inputs_fail(tmp_path):
     empty.write_text("")
     with pytest.raises(device_area.AreaError):
         device_area.read_cell_areas(empty)
+
+
+def test_instance_continued_on_a_second_line(tmp_path):
+    text = (CASES / "blocks.spice").read_text().replace("xtwo a b vss leaf units=1", "xtwo a b vss\n+ leaf units=4")
+    assert run(tmp_path, text)["transistors"] == pytest.approx(4 * 0.73)
+
+
+def test_continuation_with_no_line_before_fails(tmp_path):
+    with pytest.raises(device_area.AreaError):
+        run(tmp_path, "+ leaf units=1\n" + (CASES / "blocks.spice").read_text())
