@@ -419,10 +419,15 @@ module logic_tb #(
     rst_n = 1'b1;
   endtask
 
-  task automatic reset_at(int conversion, int at_clock, real fraction, real hold);
+  // A fraction of a period after the rising edge of a given clock of a random conversion
+  task automatic wait_in_conversion(int conversion, int at_clock, real fraction);
     wait (applied > first_random + conversion);
     wait_for_clock(1'b0, at_clock);
     #(fraction * PERIOD - SETTLE);
+  endtask
+
+  task automatic reset_at(int conversion, int at_clock, real fraction, real hold);
+    wait_in_conversion(conversion, at_clock, fraction);
     pulse_reset(hold);
   endtask
 
@@ -437,9 +442,7 @@ module logic_tb #(
   endtask
 
   task automatic cal_at(int conversion, int at_clock, real fraction, int high_edges);
-    wait (applied > first_random + conversion);
-    wait_for_clock(1'b0, at_clock);
-    #(fraction * PERIOD - SETTLE);
+    wait_in_conversion(conversion, at_clock, fraction);
     pulse_cal(high_edges);
   endtask
 
