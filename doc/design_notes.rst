@@ -128,6 +128,9 @@ Slow gate of the units
 Calibration decided off the tolerance
    The calibration deck first ran at ngspice's default tolerance. At ff_hot over 5 samples one trimmed offset came out -0.143 mV, against -0.052 to +0.058 mV with the same samples at a relative tolerance of 1e-4, where the residue is searched: the comparator decided some trials on the wrong side of a trip point that the tighter run placed within a step. The deck now runs at 1e-4, which costs about 1.6 times the CPU.
 
+CI over its CPU budget with the trim
+   The first clean-clone run with the drawn trim ended SIGNOFF PASS on all three configurations but took 230 minutes of user CPU against about 140. The trim's 265 devices weigh on every run that holds the comparator: a calibration took 70 s alone and 143 s a run in CI, ``convert`` 958 s, the model 76 s and ``offset`` 20 s. Two causes were mended. With eight simulations at once each run took 1.4 to 1.9 times its CPU time alone (8 copies of ``trim_offset`` side by side: 10.7 s each against 7.4 s alone, 8.8 s with 4), so ``.ci/run`` now runs at most four at once. And ngspice's KLU solver takes the calibration from 70 to 48 s and ``trim_offset`` from 10.8 to 8.5 s alone, with the same trip points and codes, and ``convert`` at tt ran in 427 s alone with it, with the same power to 0.003 uW, so the converter's and the comparator's configurations now use it (``noise`` keeps sparse for its ``.noise``). The planted faults of the preamplifier and of the calibration also aim at rows with no mismatch, which saves 27 runs of the model. Bypassing latent devices (``bypass=1``) would have saved more, but it moved a trip point by one step of the bisection, so it is not used.
+
 Controller
 ----------
 

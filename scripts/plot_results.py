@@ -37,8 +37,8 @@ def spectrum(codes, path, caption):
     axes.set_ylabel("Power (dBc)")
     axes.set_ylim(-140, 5)
     axes.set_xlim(0, model_bench.SAMPLE_RATE / 2e3)
-    axes.set_title(f"Model, full-scale 239.87 kHz tone: SNDR {figures['sndr_db']:.1f} dB, "
-                   f"ENOB {figures['enob_bits']:.2f}, largest spur {figures['spur_dbc']:.1f} dBc", fontsize=9)
+    axes.set_title(f"Model, calibrated, full-scale 239.87 kHz: SNDR {figures['sndr_db']:.1f} dB, "
+                   f"ENOB {figures['enob_bits']:.2f}, largest spur {figures['spur_dbc']:.1f} dBc", fontsize=8)
     finish(figure, path, caption)
 
 
@@ -52,7 +52,7 @@ def linearity(codes, vref, path, caption):
     lower.plot(np.arange(1, transfer["inl"].size + 1), transfer["inl"], linewidth=0.6)
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("Code")
-    upper.set_title(f"Model transfer, endpoint line: DNL {transfer['dnl_lsb']:.2f} LSB, INL {transfer['inl_lsb']:.2f} LSB", fontsize=9)
+    upper.set_title(f"Model transfer, calibrated, endpoint line: DNL {transfer['dnl_lsb']:.2f} LSB, INL {transfer['inl_lsb']:.2f} LSB", fontsize=9)
     finish(figure, path, caption)
 
 

@@ -36,7 +36,7 @@ Figures come from `signoff run signoff/adc.toml`, `signoff run signoff/cdac.toml
 | `power`, VDD, VREF and VCM over whole conversions | 500 uW | 139.1 uW | | | met |
 | `model_agreement`, model against transistors on the eight codes | 1 LSB | 0 LSB | 0 LSB | 0 LSB | met |
 | `weights`, worst bit-weight error through the plate drivers, 20 samples | 0.35 LSB | 0.122 LSB | 0.108 LSB | 0.140 LSB | met |
-| `settling`, the bit-deciding step at half a clock, at the top plate | 0.25 LSB | 0.0021 LSB | 0.042 LSB | 0.0013 LSB | met |
+| `settling`, the bit-deciding step at half a clock, at the top plate | 0.25 LSB | 0.0021 LSB | 0.042 LSB | 0.0015 LSB | met |
 | `offset`, comparator offset sigma, 30 samples, untrimmed | 2.5 mV | 0.977 mV | 0.941 mV | 1.145 mV | met |
 | `decision`, 1.2 mV after a full-scale opposite input | 30 ns | 1.57 ns | 2.08 ns | 1.31 ns | met |
 | `noise`, comparator input-referred (stretch) | 0.4 mV | 0.060 mV | 0.051 mV | 0.074 mV | met |
@@ -67,7 +67,7 @@ Figures come from `signoff run signoff/adc.toml`, `signoff run signoff/cdac.toml
 
 `signoff/cdac.toml` and `signoff/comparator.toml` also run DRC (both decks, zero errors), LVS (match) and the extraction on each drawn cell, and end SIGNOFF PASS. The nominal offset judges the comparator's layout: the extracted netlist is flat and renamed, so every device draws new numbers at the same seed, and a 30-sample sigma (standard error about 13 %) cannot tell a symmetric layout from a poor one. The `decision` figures of `comparator.toml` and `adc.toml` come from the same deck on the same extracted cells and differ by 3 to 7 ps; the cause was not looked into.
 
-The trim's rows come from the `trim` bench (`scripts/trim_bench.py`). At each corner and sample it runs one calibration through the controller on the extracted comparator with both inputs on VCM (`benches/trim_calibration.sp`), then searches the comparator's trip point at the code that the calibration found (`benches/trim_offset.sp`, the same devices in the same order, so the same chip), and takes each code's trip point with the preamplifier's outputs balanced for the steps and the range. The search keeps a bit while the trip point is still above zero, so the residue is at most one step. The untrimmed `offset` row and `convert` run at the reset code, 128.
+The trim's rows come from the `trim` bench (`scripts/trim_bench.py`). At each corner and sample it runs one calibration through the controller on the extracted comparator with both inputs on VCM (`benches/trim_calibration.sp`), then searches the comparator's trip point at the code that the calibration found (`benches/trim_offset.sp`, the same devices in the same order, so the same chip), and takes each code's trip point with the preamplifier's outputs balanced for the steps and the range. The search keeps a bit while the trip point is still above zero, so the residue lies within one step above zero, or one step under it where a decision fell within microvolts of a trip point (the negative figures above). The calibration and the residue's search run at a relative tolerance of 1e-4, because at ngspice's default a trial decided off its trip point by up to 0.1 mV. The untrimmed `offset` row and `convert` run at the reset code, 128.
 
 ## Drawn cells
 
@@ -114,7 +114,7 @@ The lowest and highest top-plate voltages in `convert` are -0.071 and 1.119 V at
 
 The controller, through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`flow`), takes 2,885 um2 of standard cells in a 6,350 um2 core and 58.0 uW at 7 MHz at the typical corner by the flow's power report, with OpenSTA's default activity, which toggles `cal` every few clocks and so overstates it (28.1 uW with no activity on `cal`, by the same report without parasitics). d_cosim draws no current, so this is not in `power`; the datasheet adds it.
 
-Each run applies its planted faults to a copy. In `adc.toml`, `settling` fails with a standard-VT PMOS to VREF in the plate driver (8.7 to 111 LSB); `sndr_nominal` fails with the preamplifier's input device at `outp` drawn with 11.5 um fingers and typed 207 um wide instead of 270 um, so that LVS still matches (13 to 18 mV of offset at the comparator, more than the trim's range, so the tone clips: 51.0 to 55.8 dB); `logic_bench` fails with the controller loading `data` from the plates before the last decision; and `trimmed_offset_nominal` fails with the calibration keeping a trim bit when most of its five decisions are 1 instead of 0 (-6.57 to +6.14 mV). The preamplifier's and the calibration's faults aim at rows with no mismatch, because a fault reruns its row alone and the 10-sample rows would take 30 runs of the model or the calibration. In `comparator.toml`, `offset_nominal` fails with the ground shield beside the latch's `outn` riser placed one pitch too far out (0.22 to 0.45 mV), and in `cdac.toml` LVS fails with the terminating unit wired to the LSB's line.
+Each run applies its planted faults to a copy. In `adc.toml`, `settling` fails with a standard-VT PMOS to VREF in the plate driver (8.6 to 111 LSB); `sndr_nominal` fails with the preamplifier's input device at `outp` drawn with 11.5 um fingers and typed 207 um wide instead of 270 um, so that LVS still matches (13 to 18 mV of offset at the comparator, more than the trim's range, so the tone clips: 51.0 to 55.8 dB); `logic_bench` fails with the controller loading `data` from the plates before the last decision; and `trimmed_offset_nominal` fails with the calibration keeping a trim bit when most of its five decisions are 1 instead of 0 (-6.57 to +6.14 mV). The preamplifier's and the calibration's faults aim at rows with no mismatch, because a fault reruns its row alone and the 10-sample rows would take 30 runs of the model or the calibration. In `comparator.toml`, `offset_nominal` fails with the ground shield beside the latch's `outn` riser placed one pitch too far out (0.22 to 0.45 mV), and in `cdac.toml` LVS fails with the terminating unit wired to the LSB's line.
 
 Four rows of the project's own configuration keep design-review cases in the run at every corner.
 
@@ -179,10 +179,10 @@ A host that switches its multiplexer on `valid` instead leaves the next conversi
 | `make datasheet` | the datasheet's results table and plots from a finished `signoff run signoff/adc.toml` (`RUN=` for another run's `spec` folder), and the array's map |
 | `make trim-tone` | the whole converter calibrating with still inputs and with a full-scale tone at the inputs, then converting 0.3 LSB either side of the middle transition, at every corner, outside CI; results in `doc/trim_tone.rst` |
 | `make crossings` | `convert`, `settle`, `decide` and `offset`, and the drawn comparator's nominal offset, at the crossings of the specification's ranges, outside CI; results in `doc/crossings.rst` |
-| `signoff run signoff/adc.toml` | every bench at every corner on the extracted array, comparator and trim, with the planted faults (CPU_ADC) |
-| `signoff run signoff/cdac.toml` | DRC, LVS, extraction and `weights` of the drawn array, about 15 s (Magic extracts the 1024 units in about 1 s) |
-| `signoff run signoff/comparator.toml` | DRC, LVS and extraction of the comparator's cells, the trim and the array, `decide`, the nominal offset and the trim's step and range at every corner, and the layout fault (CPU_COMPARATOR) |
-| `.ci/run` | installs what it uses, then `make test`, `make gds` and `signoff run` on each configuration with at most four simulations at once, and prints each configuration's CPU time and its own elapsed and CPU time (CPU_CI) |
+| `signoff run signoff/adc.toml` | every bench at every corner on the extracted array, comparator and trim, with the planted faults (2010 s on 8 cores with four simulations at once, 124 minutes of user CPU, inside `.ci/run`) |
+| `signoff run signoff/cdac.toml` | DRC, LVS, extraction and `weights` of the drawn array, about 7 s (Magic extracts the 1024 units in about 1 s) |
+| `signoff run signoff/comparator.toml` | DRC, LVS and extraction of the comparator's cells, the trim and the array, `decide`, the nominal offset and the trim's step and range at every corner, and the layout fault (78 s, 3.5 minutes of user CPU) |
+| `.ci/run` | installs what it uses, then `make test`, `make gds` and `signoff run` on each configuration with at most four simulations at once, and prints each configuration's CPU time and its own elapsed and CPU time; 2112 s in all on 8 cores and 127.6 minutes of user CPU in the clean-clone run of this design, under the 140 minutes that a 2-core machine can give CI. The first clean-clone run of the trim, with eight simulations at once and the sparse solver, took 1975 s but 230 minutes of user CPU, which is why it now runs four at once with KLU and takes longer than the 30 minutes it aimed at |
 
 ## Files
 
