@@ -131,9 +131,7 @@ def middle_offset(codes, start, step, vref):
     if codes.size == 0 or codes[0] >= first or codes[-1] < last:
         raise AnalysisError(f"the ramp does not span the transitions into codes {first} to {last}")
     code = np.arange(first, last + 1)
-    # each sample stands for the step around it
-    below = np.searchsorted(np.sort(codes), code)
-    edges = start + (below - 0.5) * step
+    edges = edges_of(codes, start, step, code)
     return np.mean(edges - (code - CODES // 2) * 2 * vref / CODES)
 
 
@@ -145,7 +143,12 @@ def transitions(codes, start, step):
     counts = np.bincount(codes, minlength=CODES)
     if counts.size != CODES or counts[0] == 0 or counts[-1] == 0:
         raise AnalysisError("the ramp does not reach both ends of the range")
-    below = np.cumsum(counts)[:-1]
+    return edges_of(codes, start, step, np.arange(1, CODES))
+
+
+def edges_of(codes, start, step, code):
+    """Input at which each of the given codes begins, from a linear ramp's samples below it."""
+    below = np.searchsorted(np.sort(codes), code)
     # each sample stands for the step around it
     return start + (below - 0.5) * step
 
