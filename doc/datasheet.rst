@@ -53,7 +53,7 @@ The IP is the analog core ``sar_analog`` and the controller ``sar_ctrl``. Its ou
      - 0.6 V for the top plates
    * - ``inp``, ``inn``
      - input
-     - Analog inputs, 0 to 1.2 V each around a 0.6 V common mode, each behind the host's multiplexer
+     - Analog inputs, 0 to 1.2 V each around a 0.6 V common mode. Each must come from 1 kohm or less, the host's multiplexer included, because the arrays settle through it in the 500 ns of tracking. A divided rail of higher impedance needs a buffer.
    * - ``clk``
      - input
      - 7 MHz conversion clock

@@ -138,7 +138,7 @@ Not run in CI: the crossings (`make crossings`, recorded in `doc/crossings.rst`)
 | `vdd`, `vss` | supply | 1.71 to 1.89 V |
 | `vref` | input | 1.2 V reference for the bottom plates |
 | `vcm` | input | 0.6 V for the top plates |
-| `inp`, `inn` | input | Analog inputs, 0 to 1.2 V each, common mode 0.6 V, each behind the multiplexer |
+| `inp`, `inn` | input | Analog inputs, 0 to 1.2 V each around a 0.6 V common mode. Each must come from 1 kohm or less, the host's multiplexer included, because the arrays settle through it in the 500 ns of tracking. A divided rail of higher impedance needs a buffer. |
 | `track_top` | input | High: top plates on VCM. Its falling edge is the sampling instant. |
 | `track` | input | High: bottom plates on the inputs and plate drivers off |
 | `d9` to `d0` | input | Bit states. 1 puts the P plate on VREF and the N plate on ground. |
